@@ -1,0 +1,18 @@
+GISOD idle: inputs at the common mode, limit-cycle frequency and supply power
+
+.param sig_pk=0 vdd_from=1 vddh_from=1 t_vdd=0 t_vddh=0 t_ramp=1n t_rst=50n t_en=100n
+.include harness.spice
+
+* SETTLED START
+* The filter starts at its running level, so the common-mode tank does not ring through the window
+.ic v(loadp)={vddh/2} v(loadn)={vddh/2} v(outp)={vddh/2} v(outn)={vddh/2}
+
+.control
+save v(outp) v(outn) v(vdd) v(vddh) i(vvdd) i(vvddh)
+tran 1n 20u
+let ivdd = i(vvdd)
+let ivddh = i(vvddh)
+write idle.raw outp outn vdd vddh ivdd ivddh
+.endc
+
+.end

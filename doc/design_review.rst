@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it and had only the
+requirements and the plan. They worked concrete cases by hand and from the kit's model files, and
+nothing was simulated at that stage. Each finding below was folded into the plan before the first
+circuit. The last column names the row or bench that now exercises the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 33 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the limit cycle centred at 2.2 MHz and the resistor's temperature coefficient left out,
+       the fast hot corner lands at 3.02 to 3.24 MHz, above the 3.0 MHz limit.
+     - blocks a row
+     - Centre at 2.1 MHz from an ideal-loop run, keep the 400 ns pole and hold the whole loop delay
+       at 12.5 ns within 0.80x to 1.35x. The ideal run then gives 1.63, 2.11 and 2.67 MHz.
+     - idle_freq and startup at ss_cold and ff_hot; driver delay_ns
+   * - R2
+     - The loop delay omitted the integrator's lag (2.7 to 5.3 ns at 30 to 60 MHz) and comparator
+       hysteresis (0.7 ns per mV), which pulls ss_cold to 1.45 MHz and biases a model fitted to the
+       comparator-to-switch delay alone by 13 to 24%.
+     - risks a row
+     - Count the whole effective delay. Op-amp unity-gain frequency at least 60 MHz, equal diode and
+       cross-coupled comparator loads, and the model takes both figures from the block benches.
+     - stability gbw_mhz (own row opamp_gbw); comparator hysteresis_mv (own row comp_hysteresis);
+       model_freq (pending)
+   * - R3
+     - A plain diode plus cross-coupled comparator swings from VDD to VDD - Vsg. At ff_hot the low
+       level sits near 1.3 V, above the 1.0 V inverter trip, so the half never toggles.
+     - risks a row
+     - The final comparator of the thesis, whose second positive-feedback load sets the output
+       common mode (Design of a Switching xDSL Line Driver, section 4.3.2).
+     - comparator swing_margin_mv (own row comp_swing); function at every corner
+   * - R4
+     - At ss, -40 C and VDD = 1.62 V a pfet_01v8 load leaves the pair's drain near 0.36 V, below
+       the 0.43 V that the pair needs with XREF at 1.21 V.
+     - risks a row
+     - pfet_01v8_lvt loads in both first stages and a headroom check with 50 mV of saturation
+       margin at that point with VDDH = 5.5 V.
+     - headroom sat_margin_mv (own row input_headroom at ss_cold with vddh 5.5)
+   * - R5
+     - With VDDH up before VDD the shifter settles by mismatch and EN cannot force the switches off.
+       Opposite halves then drive about 52 mA DC into the coupler, and one half with both switches
+       on draws about 1.4 A. The start-up figure reads only the last 5 us and would still pass.
+     - risks damage and a row
+     - EN reaches the VDDH domain on its own path, and the VDDH side holds both switches off while
+       VDD is absent (a VDD-gated thick-oxide device and a weak pull).
+     - startup gp_below_vddh_v, gn_high_v and il_off_peak_ma (own rows powerup_gp, powerup_gn,
+       powerup_current)
+   * - R6
+     - A true 3 sigma of 44 mV fails the 50 mV row about 25% of the time per corner, because the
+       20-sample estimate of sigma scatters by about 16%.
+     - risks a row
+     - Budget a true 3 sigma of 35 mV or less (pair sigma 1.2 mV, load under 0.5 mV referred to the
+       input). A 200-sample make target confirms sigma.
+     - offset at every corner; the 200-sample record (not built yet)
+   * - R7
+     - At ss_cold the fixed 1 kohm of the DAC against Rin's corner and the finite loop gain at the
+       lowest carrier add 2.6 to 3.1% of gain against a 3% limit.
+     - risks a row
+     - Aim the typical gain at 4.98 with both terms budgeted, so ss_cold lands near 5.10 and ff_hot
+       near 4.89. The 400 ns pole is not used to trim frequency.
+     - gain, function_typ and function at every corner
+   * - R8
+     - A non-overlap delay in the 1.8 V domain runs 1.67x to 1.85x slower at ss_cold and reaches
+       6.3 to 7.0 ns.
+     - risks a row
+     - Gate-sensing break-before-make with a short delay in the VDDH domain, centred from the
+       ss_cold and ff_hot driver runs with 0.5 ns of margin on each edge.
+     - nonoverlap at every corner
+   * - R9
+     - Sixty whole-driver offset runs with no length set take 21 to 64 minutes on 8 cores.
+     - risks CI time
+     - Offset runs fixed at 12 us from settled initial conditions, every bench sized from the timed
+       typical idle run, and capacitance-only extraction.
+     - bench wall times in the README
+   * - R10
+     - Enable steps the undamped common mode of the output filter, which rings for about 27 us, so
+       no ramp-in is possible with a binary EN. A start-up bench that presets the filter while VDDH
+       is 0 discharges it through the body diodes.
+     - minor
+     - The ramp-in claim was dropped. Running benches preset the filter, and the start-up bench
+       starts from 0 V and records the peak inductor current.
+     - startup il_peak_ma
+   * - S1
+     - The level shifters are never run at their worst supply pair (ss, -40 C, VDD 1.62 V with
+       VDDH 5.5 V), where the 1.8 V-driven NMOS must overcome a PMOS with the whole of VDDH on its
+       gate. A shifter that passes ss_cold can stick there.
+     - risks damage and a row
+     - The driver, idle and start-up benches also run at that point as own rows with the
+       specification's limits. The signal shifter is exercised by idle and driver, the EN shifter
+       by start-up.
+     - own rows nonoverlap_shifter_worst, idle_freq_shifter_worst, startup_shifter_worst
+   * - S2
+     - The VDDH-domain non-overlap delay grows with temperature, so each locked extreme corner lets
+       temperature cancel process and supply. ff at 5.5 V and -40 C, or ss at 4.5 V and 85 C, can
+       leave the 2 to 6 ns window while every locked row passes.
+     - risks a row
+     - Driver runs at ff, 5.5 V, -40 C and at ss, 4.5 V, 85 C as own rows with the 2 to 6 ns
+       limits, and the typical value is centred from them.
+     - own rows nonoverlap_fast_cold and nonoverlap_slow_hot
+   * - S3
+     - READY has no stated meaning. If firmware waits for READY before raising TX_EN while the
+       sequencer raises READY only after TX_EN, nothing is ever transmitted.
+     - risks the function
+     - READY is low in reset and while idle, rises a fixed number of clock cycles after EN rises
+       (counted for a 50 MHz clock, so at least the settling time at any slower clock), and falls
+       with EN. Firmware raises TX_EN without waiting for READY and starts the DAC on READY.
+     - the sequencer's self-checking bench (not built yet, listed as pending)

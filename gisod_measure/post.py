@@ -1,0 +1,172 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasurementError, coherent_spectrum, driver_edges, differential_offset,
+                      frequency, limit_cycle_running, signed_gain, supply_power, whole_cycles)
+from .raw import RawFileError, load_vectors
+
+LOAD_OHM = 100.0  # differential line load
+TONE_HZ = 100e3
+MIN_CYCLES = 2  # whole carrier cycles a window must hold
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def _run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    path = Path(folder)
+    if not path.is_dir():
+        raise PostError(f"run folder {path} does not exist")
+    return path
+
+
+def _load(file_name, names):
+    return load_vectors(_run_folder() / file_name, names)
+
+
+def _last(waves, length):
+    time = waves["time"]
+    stop = time[-1]
+    start = stop - length
+    if start < time[0]:
+        raise PostError(f"the run lasts {stop - time[0]:.6g} s, shorter than the "
+                        f"{length:.6g} s window")
+    return start, stop
+
+
+def _supplies(waves):
+    return [(waves["vdd"], waves["ivdd"]), (waves["vddh"], waves["ivddh"])]
+
+
+def _positive_power(power, where):
+    if not power > 0:
+        raise PostError(f"the supplies deliver {power * 1e3:.6g} mW {where}; "
+                        f"a supply current has the wrong sign or is not the source's")
+    return power
+
+
+# BENCHES
+
+def idle():
+    waves = _load("idle.raw", ["outp", "outn", "vdd", "vddh", "ivdd", "ivddh"])
+    time = waves["time"]
+    start, stop = _last(waves, 10e-6)
+    half = waves["vddh"] / 2
+
+    freq_a = frequency(time, waves["outp"], half, start, stop, MIN_CYCLES)
+    freq_b = frequency(time, waves["outn"], half, start, stop, MIN_CYCLES)
+    first, last, _ = whole_cycles(time, waves["outp"], half, start, stop, MIN_CYCLES)
+    power = _positive_power(supply_power(time, _supplies(waves), first, last), "at idle")
+    return [("freq_mhz", freq_a / 1e6), ("freq_mhz", freq_b / 1e6), ("power_mw", power * 1e3)]
+
+
+def tone():
+    waves = _load("tone.raw", ["dacp", "dacn", "loadp", "loadn", "vdd", "vddh", "ivdd", "ivddh"])
+    time = waves["time"]
+    start = 10e-6
+    periods = 5
+    stop = start + periods / TONE_HZ
+
+    load = coherent_spectrum(time, waves["loadp"] - waves["loadn"], TONE_HZ, start, periods)
+    dac = coherent_spectrum(time, waves["dacp"] - waves["dacn"], TONE_HZ, start, periods)
+    gain = signed_gain(load.fundamental, dac.fundamental)
+
+    load_power = abs(load.fundamental) ** 2 / (2 * LOAD_OHM)
+    supplied = _positive_power(supply_power(time, _supplies(waves), start, stop), "with the tone")
+    return [("vload_pk_v", abs(load.fundamental)), ("gain", gain), ("hd3_dbc", load.hd3_dbc),
+            ("efficiency_pct", 100 * load_power / supplied)]
+
+
+def offset():
+    waves = _load("offset.raw", ["loadp", "loadn", "outp", "outn", "vddh"])
+    half = waves["vddh"] / 2
+    vout = differential_offset(waves["time"], waves["loadp"], waves["outp"], waves["loadn"],
+                               waves["outn"], half, 6e-6, 12e-6, MIN_CYCLES)
+    return [("vout_mv", vout * 1e3)]
+
+
+def driver():
+    waves = _load("driver.raw", ["inp", "inm", "gp", "gn", "sw", "vddh"])
+    timing = driver_edges(waves["time"], waves["inp"], waves["inm"], waves["gp"], waves["gn"],
+                          waves["sw"], waves["vddh"])
+    return [("nonoverlap_ns", timing.nonoverlap_rise * 1e9),
+            ("nonoverlap_ns", timing.nonoverlap_fall * 1e9),
+            ("delay_ns", timing.delay_rise * 1e9),
+            ("delay_ns", timing.delay_fall * 1e9),
+            ("skew_ns", timing.skew * 1e9)]
+
+
+def _startup_run(file_name, names):
+    waves = _load(file_name, names)
+    time = waves["time"]
+    final = waves["vddh"][-1]
+    if not final > 0:
+        raise PostError(f"{file_name}: VDDH ends at {final:.6g} V, the supply never came up")
+    start, stop = _last(waves, 5e-6)
+    half = waves["vddh"] / 2
+    running = all(
+        limit_cycle_running(time, waves[node], half, start, stop, 1.5e6, 3.0e6,
+                            low=0.1 * final, high=0.9 * final)
+        for node in ("outp", "outn"))
+    il_peak = max(np.max(np.abs(waves["ilp"])), np.max(np.abs(waves["iln"])))
+    return waves, running, il_peak
+
+
+def startup():
+    common = ["outp", "outn", "vdd", "vddh", "ilp", "iln"]
+    gates = ["gpa", "gna", "gpb", "gnb"]
+    vddh_first, running_vddh, peak_vddh = _startup_run("startup_vddh.raw", common + gates)
+    _, running_vdd, peak_vdd = _startup_run("startup_vdd.raw", common)
+
+    # VDDH up while VDD is still absent
+    waves = vddh_first
+    vddh = waves["vddh"]
+    absent = (vddh > 0.9 * vddh[-1]) & (waves["vdd"] < 0.1)
+    if not np.any(absent):
+        raise PostError("startup_vddh.raw: no interval with VDDH above 90 % of its final value "
+                        "while VDD is below 0.1 V")
+    gp_below = max(np.max((vddh - waves[gate])[absent]) for gate in ("gpa", "gpb"))
+    gn_high = max(np.max(waves[gate][absent]) for gate in ("gna", "gnb"))
+    il_off = max(np.max(np.abs(waves[current][absent])) for current in ("ilp", "iln"))
+
+    return [("running", int(running_vddh)), ("running", int(running_vdd)),
+            ("il_peak_ma", peak_vddh * 1e3), ("il_peak_ma", peak_vdd * 1e3),
+            ("gp_below_vddh_v", gp_below), ("gn_high_v", gn_high),
+            ("il_off_peak_ma", il_off * 1e3)]
+
+
+BENCHES = {"idle": idle, "tone": tone, "offset": offset, "driver": driver, "startup": startup}
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m gisod_measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+
+    # Print nothing unless every figure is valid
+    try:
+        figures = BENCHES[bench]()
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise PostError(f"{name} is {value}")
+    except (RawFileError, MeasurementError, PostError, OSError) as error:
+        print(f"gisod_measure.post {bench}: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+* One GISOD half: integrator, comparator, driver and bridge around the filter-divider
+
+.subckt gisod_half VDD VDDH VSS IN XREF IREF EN RST SW
+
+* BIAS
+xbias IREF nb nc VDD VSS gisod_bias
+
+* INTEGRATOR
+* X is the virtual ground; XREF sets the switched node's average at VDDH/2
+xfbdiv SW IN x y VSS gisod_fbdiv
+xopamp XREF x y RST nb nc VDD VSS gisod_opamp
+
+* COMPARATOR
+* Y above XREF turns the high side on, so the loop around the inverting integrator is negative
+xcomp y XREF out outb nb nc VDD VSS gisod_comp
+
+* DRIVER AND BRIDGE
+xdrv out outb EN gp gn VDD VDDH VSS gisod_drv
+xbridge gp gn SW VDDH VSS gisod_bridge
+
+* WIRE ESTIMATES
+* Comparator output to driver and the driver to bridge gates run about 100 um each
+cw_out out VSS 10f
+cw_outb outb VSS 10f
+
+.ends gisod_half

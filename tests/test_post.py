@@ -1,0 +1,198 @@
+import shutil
+
+import numpy as np
+import pytest
+from conftest import CASES, driver_cycle, driver_waves, figures, run_post, uneven_grid, write_raw
+
+from gisod_measure import read_raw
+
+
+def assert_failed(result, message):
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+# RUN FOLDERS FROM NGSPICE
+
+def test_idle_on_an_ngspice_run():
+    result = run_post("idle", CASES / "idle_run")
+    assert result.returncode == 0, result.stderr
+    names = [name for name, _ in figures(result.stdout)]
+    values = [value for _, value in figures(result.stdout)]
+    assert names == ["freq_mhz", "freq_mhz", "power_mw"]
+    # Half A at 2.0 MHz, half B at 2.5 MHz, 1.8 mW from VDD and 10 mW from VDDH
+    assert values == pytest.approx([2.0, 2.5, 11.8], rel=1e-4)
+
+
+def test_offset_on_an_ngspice_run():
+    result = run_post("offset", CASES / "offset_run")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == [("vout_mv", pytest.approx(15.0, abs=0.05))]
+
+
+def test_offset_with_the_halves_swapped(run_folder):
+    plot = read_raw(CASES / "offset_run" / "offset.raw")[0]
+    swapped = {"time": plot.scale, "v(loadp)": plot.vector("loadn"),
+               "v(loadn)": plot.vector("loadp"), "v(outp)": plot.vector("outn"),
+               "v(outn)": plot.vector("outp"), "v(vddh)": plot.vector("vddh")}
+    write_raw(run_folder / "offset.raw", swapped)
+    result = run_post("offset", run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == [("vout_mv", pytest.approx(-15.0, abs=0.05))]
+
+
+def test_truncated_run_fails(run_folder):
+    shutil.copy(CASES / "corrupt" / "truncated_idle.raw", run_folder / "idle.raw")
+    assert_failed(run_post("idle", run_folder), "truncated")
+
+
+def test_garbled_run_fails(run_folder):
+    shutil.copy(CASES / "corrupt" / "garbled_points.raw", run_folder / "offset.raw")
+    assert_failed(run_post("offset", run_folder), "garbled header")
+
+
+# SYNTHETIC RUN FOLDERS
+
+def tone_run(folder, sign=1.0, hd3_dbc=-50.0):
+    time = uneven_grid(0.0, 62e-6, 5e-9, seed=21)
+    angle = 2 * np.pi * 100e3 * time
+    dac = 0.3 * np.cos(angle)
+    third = 1.5 * 10 ** (hd3_dbc / 20) * np.cos(3 * angle + 0.4)
+    load = sign * (1.5 * np.cos(angle - 0.5) + third)
+    # 45 mW into the load from 56.25 mW: 1.8 mW from VDD, the rest from VDDH
+    columns = {
+        "time": time,
+        "v(dacp)": 0.9 + dac, "v(dacn)": 0.9 - dac,
+        "v(loadp)": 2.5 + load, "v(loadn)": 2.5 - load,
+        "v(vdd)": np.full_like(time, 1.8), "v(vddh)": np.full_like(time, 5.0),
+        "i(ivdd)": np.full_like(time, -1e-3),
+        "i(ivddh)": -(54.45e-3 / 5.0) * (1 + 0.2 * np.cos(2 * angle)),
+    }
+    write_raw(folder / "tone.raw", columns)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tone(run_folder, sign):
+    tone_run(run_folder, sign)
+    result = run_post("tone", run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == [
+        ("vload_pk_v", pytest.approx(3.0, rel=1e-4)),
+        ("gain", pytest.approx(5.0 * sign, rel=1e-4)),
+        ("hd3_dbc", pytest.approx(-50.0, abs=0.1)),
+        ("efficiency_pct", pytest.approx(80.0, rel=1e-3)),
+    ]
+
+
+def test_tone_with_a_run_too_short(run_folder):
+    tone_run(run_folder)
+    plot = read_raw(run_folder / "tone.raw")[0]
+    keep = plot.scale < 55e-6
+    write_raw(run_folder / "tone.raw", {name: plot.data[keep, k] for k, name in enumerate(plot.names)})
+    assert_failed(run_post("tone", run_folder), "the window needs")
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_driver(run_folder, order):
+    timing = (3.0, 5.0, 13.0, 18.0) if order == "rise first" else (5.0, 3.0, 18.0, 13.0)
+    waves = driver_waves([driver_cycle(100, 600, *timing)], 1000.0)
+    columns = {"time": waves.pop("time")}
+    columns.update({f"v({name})": trace for name, trace in waves.items()})
+    write_raw(run_folder / "driver.raw", columns)
+    result = run_post("driver", run_folder)
+    assert result.returncode == 0, result.stderr
+    expected = [("nonoverlap_ns", timing[0]), ("nonoverlap_ns", timing[1]),
+                ("delay_ns", timing[2]), ("delay_ns", timing[3]), ("skew_ns", 5.0)]
+    assert figures(result.stdout) == [(name, pytest.approx(value, abs=1e-3))
+                                      for name, value in expected]
+
+
+def startup_run(path, vddh_first, running_b=True):
+    time = uneven_grid(0.0, 20e-6, 3e-9, seed=31)
+    vddh = 5.0 * np.clip(time / 2e-6, 0, 1)
+    vdd = 1.8 * np.clip((time - 5e-6) / 1e-6, 0, 1)
+    if not vddh_first:
+        vddh, vdd = 5.0 * np.clip((time - 5e-6) / 1e-6, 0, 1), 1.8 * np.clip(time / 2e-6, 0, 1)
+    running = time > 8e-6
+    outp = np.where(running, 5.0 * (np.mod(time * 2.0e6, 1.0) < 0.5), 0.0)
+    outn = np.where(running & running_b, 5.0 * (np.mod(time * 2.2e6, 1.0) < 0.5), 0.0)
+
+    # Gates hold the bridge off while VDD is absent, then switch
+    absent = time < 6e-6
+    gpa = np.where(absent, vddh - 0.05, 5.0 - outp)
+    gpb = np.where(absent, vddh - 0.12, 5.0 - outn)
+    gna = np.where(absent, 0.03, 5.0 - outp)
+    gnb = np.where(absent, np.where(time > 3e-6, 0.2, 0.0), 5.0 - outn)
+    ilp = np.where(absent, np.where((time > 3e-6) & (time < 3.1e-6), 0.4e-3, 0.0), 80e-3 * running)
+    iln = np.where(absent, 0.0, -95e-3 * (running & running_b))
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(vdd)": vdd, "v(vddh)": vddh,
+               "v(gpa)": gpa, "v(gna)": gna, "v(gpb)": gpb, "v(gnb)": gnb,
+               "i(ilp)": ilp, "i(iln)": iln}
+    write_raw(path, columns)
+
+
+def test_startup(run_folder):
+    startup_run(run_folder / "startup_vddh.raw", vddh_first=True)
+    startup_run(run_folder / "startup_vdd.raw", vddh_first=False, running_b=False)
+    result = run_post("startup", run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == [
+        ("running", 1), ("running", 0),
+        ("il_peak_ma", pytest.approx(95.0)), ("il_peak_ma", pytest.approx(80.0)),
+        ("gp_below_vddh_v", pytest.approx(0.12)), ("gn_high_v", pytest.approx(0.2)),
+        ("il_off_peak_ma", pytest.approx(0.4)),
+    ]
+
+
+def test_startup_fails_without_an_interval_before_vdd(run_folder):
+    # VDD comes up first in both files, so VDDH never stands alone
+    startup_run(run_folder / "startup_vddh.raw", vddh_first=False)
+    startup_run(run_folder / "startup_vdd.raw", vddh_first=False)
+    assert_failed(run_post("startup", run_folder), "no interval with VDDH above 90 %")
+
+
+def test_startup_fails_with_a_file_missing(run_folder):
+    startup_run(run_folder / "startup_vddh.raw", vddh_first=True)
+    assert_failed(run_post("startup", run_folder), "startup_vdd.raw: no such raw file")
+
+
+# FAILURES
+
+def test_missing_vector_fails(run_folder):
+    plot = read_raw(CASES / "idle_run" / "idle.raw")[0]
+    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "i(ivddh)"}
+    write_raw(run_folder / "idle.raw", columns)
+    assert_failed(run_post("idle", run_folder), "missing ivddh")
+
+
+def test_idle_without_switching_fails(run_folder):
+    plot = read_raw(CASES / "idle_run" / "idle.raw")[0]
+    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names)}
+    columns["v(outn)"] = np.full(plot.points, 2.5)
+    write_raw(run_folder / "idle.raw", columns)
+    assert_failed(run_post("idle", run_folder), "0 whole cycles")
+
+
+def test_idle_with_supply_current_of_the_wrong_sign_fails(run_folder):
+    plot = read_raw(CASES / "idle_run" / "idle.raw")[0]
+    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names)}
+    columns["i(ivdd)"] = -columns["i(ivdd)"]
+    columns["i(ivddh)"] = -columns["i(ivddh)"]
+    write_raw(run_folder / "idle.raw", columns)
+    assert_failed(run_post("idle", run_folder), "wrong sign")
+
+
+def test_missing_file_fails(run_folder):
+    assert_failed(run_post("driver", run_folder), "driver.raw: no such raw file")
+
+
+def test_run_folder_not_set():
+    assert_failed(run_post("idle", None), "SIGNOFF_DIR is not set")
+
+
+def test_unknown_bench(run_folder):
+    result = run_post("nosuchbench", run_folder)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
+    assert result.stdout == ""
