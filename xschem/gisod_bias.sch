@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} 880 -300 0 0 {name=l23 lab=PD}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l24 lab=NB}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l25 lab=VDD}
 T {feeds the mirror branch} 940 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 W=1.3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M6 W=1.0 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l26 lab=NC}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l27 lab=NC}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l28 lab=SC}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l29 lab=VSS}
-T {about one sixth of the unit, so NC sits a Vdsat plus about 60 mV above the unit gate-source voltage} 640 -160 0 0 0.2 0.2 {}
+T {one eighth of the unit in width, so each consumer sink keeps about 90 mV above its Vdsat} 640 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M7 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l30 lab=SC}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l31 lab=NC}
@@ -64,4 +64,4 @@ C {devices/lab_pin.sym} 920 130 0 1 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l41 lab=VSS}
 T {mirror unit 8/1, the same as every consumer sink} 940 40 0 0 0.2 0.2 {}
 T {Consumers build each 10 uA of sink as an 8/1 nfet_01v8 on NB under an 8/0.5 nfet_01v8 cascode on NC.} 0 300 0 0 0.2 0.2 {}
-T {The cells are fed in one direction only (IREF to NC, then NC to NB), so there is no loop and no zero-current state.} 0 330 0 0 0.2 0.2 {}
+T {IREF drives every branch through M2 and the PMOS mirror, and NC only biases the NB branch, so there is no loop and no zero-current state.} 0 330 0 0 0.2 0.2 {}

@@ -231,7 +231,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1200 600 0 0 {name=R55 L=12.72 model=res_h
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l168 lab=N8}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l169 lab=X}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l170 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C1 model=cap_mim_m3_1 W=73 L=73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=C1 model=cap_mim_m3_1 W=73.3 L=73.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 -30 0 0 {name=l171 lab=P}
 C {devices/lab_pin.sym} 3600 30 0 0 {name=l172 lab=VSS}
 T {10.8 pF with Rf1 || Rf2 = 36.9 kohm gives 400 ns} 3640 -60 0 0 0.2 0.2 {}
