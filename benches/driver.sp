@@ -47,23 +47,7 @@ let sw = v(sw)
 let vddh = v(vddh)
 write driver.raw inp inm gp gn sw vddh
 
-* DESIGN FIGURES
-let high = vddh[0] - 1
-let half = vddh[0] / 2
-meas tran t_up when v(inp)=v(inm) rise=1
-meas tran t_down when v(inp)=v(inm) fall=1
-meas tran sw_up when v(sw)=$&half rise=1 from=$&t_up
-meas tran sw_down when v(sw)=$&half fall=1 from=$&t_down
-meas tran gn_off when v(gn)=1 fall=1 from=$&t_up
-meas tran gp_on when v(gp)=$&high fall=1 from=$&t_up
-meas tran gp_off when v(gp)=$&high rise=1 from=$&t_down
-meas tran gn_on when v(gn)=1 rise=1 from=$&t_down
-let drv_delay_rise_ns = (sw_up - t_up) * 1e9
-let drv_delay_fall_ns = (sw_down - t_down) * 1e9
-let drv_nonoverlap_rise_ns = (gp_on - gn_off) * 1e9
-let drv_nonoverlap_fall_ns = (gn_on - gp_off) * 1e9
-let drv_skew_ns = drv_delay_rise_ns - drv_delay_fall_ns
-print drv_delay_rise_ns drv_delay_fall_ns drv_skew_ns drv_nonoverlap_rise_ns drv_nonoverlap_fall_ns
+* SUPPLY CURRENTS
 meas tran idd_avg avg vdd#branch from=100n to=440n
 meas tran iddh_avg avg vddh#branch from=100n to=440n
 meas tran ibridge_avg avg vbridge#branch from=100n to=440n

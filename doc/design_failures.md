@@ -1,0 +1,57 @@
+# Design failures
+
+Each entry is a failure met while the first cut was brought up at the typical corner, with its cause
+and the fix that is now in the design. The figures come from schematic runs at tt.
+
+## Op-amp phase margin of 36 degrees
+The first Miller op-amp had a 1.7 kohm nulling resistor, below 1/gm of the second stage (2.9 kohm), so
+the compensation zero stayed in the right half-plane. The resistor was raised to 5.8 kohm, and the
+stability bench now reads 83 degrees at 80 MHz.
+
+## Bias with a zero-current state
+The first bias draft put the NC cascode inside a feedback branch, which can rest with NC at 0 V. The
+cell now builds NC in a feed-forward branch from a copy of the bench current, so every branch is driven
+from IREF and no loop can hold it off.
+
+## Cascoded sinks with 60 mV of margin
+The NC self-cascode sat low enough that the consumer sinks kept only 60 mV of saturation margin. Its
+top device was narrowed from 1.3 um to 1.0 um, which raised NC by about 30 mV and the margin to about
+90 mV.
+
+## Comparator trip away from the preamp common mode
+Plain inverters after the preamp tripped about 100 mV from its output common mode, and the preamp gain
+is only 6 to 12, so the comparator took 13 ns. Replica inverters, each a copy of the preamp load with
+its own share of the tail current, now put the trip on the common mode.
+
+## Latch fighting the replica inverters
+A latch across the replica inverter outputs fought them and added load, which pushed the delay to 10 to
+15 ns. It was moved to OUT and OUTB as a keeper.
+
+## Comparator delay that followed the process
+With the preamp gain-limited on a 1.4 mV/ns ramp, its delay moved with the process instead of the bench
+current. A current-starved delay stage, charged from mirrors of the bench current into a MIM capacitor,
+now carries the part of the loop delay that must hold over the corners.
+
+## Unequal delay-stage edges
+With equal charge and discharge currents the two edges of the delay stage differed by about 2 ns,
+because the replica inverter rises more slowly than it falls. The stage now discharges at 20 uA and
+charges at 7.5 uA, and the driver bench reads a skew of 0.02 ns.
+
+## Thick-oxide device with no model bin
+An nfet_g5v0d10v5 of 0.42 um by 24 um stopped ngspice with "could not find a valid modelname", because
+the kit has no bin for it. The dead-time devices keep L at 20 um or less, and a small MIM capacitor on
+the GP sense node supplies the rest of the delay.
+
+## Whole-driver runs that stalled on their time step
+With gear integration and reltol = 1e-4 the tone bench stopped at 2.4 us with "Timestep too small" on
+the VDDH source's branch. With gear at the default tolerance the same deck crawled to a halt at
+37.7 us, near a negative peak of the tone, and the start-up bench halted 2.25 us after enable. Gear
+with gmin = 1e-10, with rshunt = 1e9 or with looser abstol and vntol moved the halt to 57.6 us but did
+not remove it. A supply with 50 mohm and 1 uF of decoupling in place of the ideal source stalled too.
+
+Each halt came while one half's level shifter and gate-sense inverters were switching. At that moment
+the GP sense node is kicked about 0.7 V below ground through the gate capacitance of the stage that it
+drives, so a junction diode conducts on a node that only a long-channel device holds. We have not
+proved that this is the cause. Trapezoidal integration runs the 60 us tone and both start-up orders
+at tt without a halt, so the configuration now uses method = trap.
+
