@@ -97,7 +97,8 @@ circuit. The last column names the row or bench that now exercises the case.
      - The driver, idle and start-up benches also run at that point as own rows with the
        specification's limits. The signal shifter is exercised by idle and driver, the EN shifter
        by start-up.
-     - own rows nonoverlap_shifter_worst, idle_freq_shifter_worst, startup_shifter_worst
+     - own rows nonoverlap_shifter_worst, idle_freq_shifter_worst, startup_shifter_worst (met on
+       the schematic: 3.06 ns, 1.64 MHz, running in both orders)
    * - S2
      - The VDDH-domain non-overlap delay grows with temperature, so each locked extreme corner lets
        temperature cancel process and supply. ff at 5.5 V and -40 C, or ss at 4.5 V and 85 C, can
@@ -105,7 +106,8 @@ circuit. The last column names the row or bench that now exercises the case.
      - risks a row
      - Driver runs at ff, 5.5 V, -40 C and at ss, 4.5 V, 85 C as own rows with the 2 to 6 ns
        limits, and the typical value is centred from them.
-     - own rows nonoverlap_fast_cold and nonoverlap_slow_hot
+     - own rows nonoverlap_fast_cold (2.44 ns, met) and nonoverlap_slow_hot (6.72 ns on the falling
+       edge, missed and open)
    * - S3
      - READY has no stated meaning. If firmware waits for READY before raising TX_EN while the
        sequencer raises READY only after TX_EN, nothing is ever transmitted.

@@ -1,0 +1,6 @@
+# Test inputs
+
+The decks here (divider.sp, idle_run.sp, offset_run.sp) are written by hand. Every raw file, including
+those under corrupt/, idle_run/ and offset_run/, is generated from them by generate.py, which runs
+ngspice and then cuts or corrupts copies for the reader's failure tests. Run it again after changing a
+deck.
