@@ -38,6 +38,7 @@ C {devices/lab_pin.sym} 1740 0 0 0 {name=l15 lab=NB}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l16 lab=VSS}
 T {four bias units, 40 uA} 1700 50 0 0 0.16 0.16 {}
 T {POSITIVE FEEDBACK LOADS} 0 180 0 0 0.4 0.4 {}
+T {The second positive-feedback pair sets the output common mode, as in the final comparator of Design of a Switching xDSL Line Driver, section 4.3.2.} 1200 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=M5 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l18 lab=PA}

@@ -86,6 +86,27 @@ periods) and start-up twice 20 us. Wall times per run in that sign-off run on 8 
 
 The whole sign-off run took 18.4 minutes of wall time and 86 minutes of CPU time.
 
+## Testbenches
+
+The whole-driver benches include benches/harness.spice, which holds the supplies, the DAC (an EMF
+behind 1 kohm per side), 10 uA into each IREF, RST and EN with 1 ns edges behind 1 kohm, gisod_top,
+and the board's output filter (37.5 uH with 0.79 ohm, 7.5 nF to ground, per side) into 100 ohm.
+
+| bench | circuit and stimulus | figures |
+|---|---|---|
+| idle | whole driver, inputs at the common mode, filter preset with .ic, 20 us | freq_mhz (each half), power_mw |
+| tone | whole driver, 100 kHz at 0.6 V peak differential, 10 us settling and five periods | vload_pk_v, gain, hd3_dbc, efficiency_pct |
+| offset | whole driver, inputs at the common mode, one mismatch sample, 12 us | vout_mv |
+| startup | whole driver from 0 V, VDDH first and then VDD first, no .ic | running (each order), il_peak_ma, and with VDD absent gp_below_vddh_v, gn_high_v, il_off_peak_ma |
+| driver | bias, comparator, driver and bridge, ramp through XREF, filter and 50 ohm | nonoverlap_ns (each edge), delay_ns, skew_ns |
+| comparator | bias and comparator loaded by the driver, slow ramp both ways, DC sweeps | delay_ns, hysteresis_mv, swing_margin_mv |
+| stability | op-amp in its filter-divider network, comparator on Y, Middlebrook injection at Y | pm_deg, gbw_mhz |
+| headroom | integrator and comparator at the operating point, transient | sat_margin_mv |
+
+The stability and headroom benches test the integrator without the switching path, so a bench servo
+(a controlled source) holds SW at its DC level there. The other benches have no controlled source. The
+post scripts in gisod_measure read the raw files that the decks write and print the figures.
+
 ## Set-up
 
 The project needs ngspice, xschem, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy and scipy,
