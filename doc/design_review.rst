@@ -116,3 +116,87 @@ circuit. The last column names the row or bench that now exercises the case.
        (counted for a 50 MHz clock, so at least the settling time at any slower clock), and falls
        with EN. Firmware raises TX_EN without waiting for READY and starts the DAC on READY.
      - the sequencer's self-checking bench (not built yet, listed as pending)
+
+Second round
+------------
+
+The first cut was then read as netlists, bench decks and waveforms, its sign-off figures were set
+against the ideal-loop run, and the revised plan was worked through again by hand from the kit's model
+files. These findings and their fixes are in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 33 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The offset reads -50.3 mV at ss_cold with sigma of 15 to 17 mV. The res_high_po_1p41 unit
+       mismatches 0.84%, so the feedback ratio scatters 0.29% and moves each half 3.9 mV, and the
+       op-amp is 1.77 mV referred to its input against 1.3 mV budgeted.
+     - blocks a row
+     - A larger op-amp pair with loads of more area and under a fifth of its gm, divider units with
+       at most 0.2% ratio scatter, an op-amp bench with its own row, and a 200-sample record.
+     - offset at every corner; own rows opamp_offset and divider_ratio; make offset-record
+   * - R12
+     - The non-overlap spans 2.44 ns (ff, 5.5 V, -40 C) to 6.72 ns (ss, 4.5 V, 85 C), wider than the
+       4 ns window, and the falling edge runs 1.2 ns longer than the rising one at the slow hot point.
+     - risks a row
+     - A dead-time element with little temperature and process dependence, both edges within
+       0.3 ns, all five driver points 0.5 ns inside the window.
+     - nonoverlap at every corner; own rows nonoverlap_fast_cold, nonoverlap_slow_hot and
+       nonoverlap_shifter_worst; core row on the driver alone
+   * - R13
+     - The gain at ss_cold is 5.110, 0.8% from its limit before mismatch and extraction.
+     - risks a row
+     - The typical gain is centred near 4.98, so both extremes keep about 1% of margin.
+     - gain, function_typ and function at every corner
+   * - R14
+     - The schematics place every device in a grid joined only by net labels, which hides the pair,
+       the mirrors and the cross-coupled loads, and makes the layout hard to check by eye.
+     - minor
+     - The comparator and driver are redrawn with wires in signal-flow order. The other leaf cells
+       follow with the model work.
+     - read at the next review; LVS of the drawn core against these schematics
+   * - R15
+     - Start-up at ss_cold fails at 1.49 MHz with the idle loop at 1.65 MHz. After the first enable
+       the common-mode ring makes the inductor current one-signed, one edge turns hard and half the
+       non-overlap joins the loop delay.
+     - blocks a row
+     - Typical idle frequency raised to about 2.3 MHz with a shorter non-overlap, so ss_cold idles
+       at 1.72 MHz or more and ff_hot at 2.8 MHz or less on the extracted core. The start-up bench
+       prints cm_ring_v.
+     - startup at every corner and own row startup_shifter_worst; idle_freq on the extracted core
+   * - R16
+     - A model delay pole fitted to the driver bench's hard-edge delay includes the whole
+       non-overlap, so the model would read 10% low at tt and 11.6% low at ss_cold.
+     - risks a row
+     - The pole is fitted to the idle loop's effective delay from a driver run whose inductor
+       carries the settled idle ripple. The hard-edge delay is kept as a second figure.
+     - model_freq at every corner (the model bench, not built yet)
+   * - R17
+     - Once the comparator is drawn, a schematic patch to it reaches only LVS, and an op-amp input
+       device at half width moves the mean by about 23 mV while a row on sigma alone still passes.
+     - risks a row and CI
+     - The op-amp row holds the mean and 3 sigma together. The model-moving fault halves the
+       filter-divider's pole capacitor.
+     - faults check: opamp_narrow_input and the layout fault now, the divider and logic faults
+       with the model and the sequencer
+   * - R18
+     - The quoted 86 CPU-minutes of the first sign-off run cannot hold. Its own offset run times
+       add up to about 145, and the extracted core, the model, the core configuration, the flow,
+       the logic benches and the faults add about 55 more.
+     - risks CI time
+     - The budget is kept in CPU-minutes against 240, and the README's run-time table gives both
+       wall and CPU time from one whole run.
+     - the README's run-time table
+   * - R19
+     - A model whose switch ignores EN and whose integrator ignores RST oscillates from time zero,
+       so a sequencer that never raises EN, or raises RST while EN is high, still passes.
+     - risks a row
+     - The model takes EN and RST continuously, and the logic bench checks that nothing switches
+       while EN is low and that RST never rises while EN is high.
+     - logic_bench (the sequencer's bench, not built yet)
