@@ -19,7 +19,7 @@ rramp ramp inp 1k
 ven enable 0 {vdd}
 ren enable en 1k
 xcomp inp inm out outb nb nc vddc 0 gisod_comp
-xdrv out outb en gp gn vdd vddh 0 gisod_drv
+xdrv out outb en gp gn vdd vddh 0 nb gisod_drv
 
 .control
 save inp inm out outb vddc xcomp.pa xcomp.pb xcomp.la xcomp.lb vddc#branch

@@ -24,7 +24,7 @@ ren enable en 1k
 
 * DRIVER PATH
 xcomp inp inm out outb nb nc vdd 0 gisod_comp
-xdrv out outb en gp gn vdd vddh 0 gisod_drv
+xdrv out outb en gp gn vdd vddh 0 nb gisod_drv
 xbridge gp gn sw vddhb 0 gisod_bridge
 
 * FILTER AND LOAD

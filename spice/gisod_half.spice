@@ -15,7 +15,7 @@ xopamp XREF x y RST nb nc VDD VSS gisod_opamp
 xcomp y XREF out outb nb nc VDD VSS gisod_comp
 
 * DRIVER AND BRIDGE
-xdrv out outb EN gp gn VDD VDDH VSS gisod_drv
+xdrv out outb EN gp gn VDD VDDH VSS nb gisod_drv
 xbridge gp gn SW VDDH VSS gisod_bridge
 
 * WIRE ESTIMATES
