@@ -7,7 +7,7 @@ GISOD start-up: both power-up orders from 0 V, filter uncharged
 .include harness.spice
 
 .control
-save v(outp) v(outn) v(vdd) v(vddh) v(xdut.xa.gp) v(xdut.xa.gn) v(xdut.xb.gp) v(xdut.xb.gn) i(v.xlcp.vsense) i(v.xlcn.vsense)
+save v(outp) v(outn) v(loadp) v(loadn) v(vdd) v(vddh) v(xdut.xa.gp) v(xdut.xa.gn) v(xdut.xb.gp) v(xdut.xb.gn) i(v.xlcp.vsense) i(v.xlcn.vsense)
 let first = 0
 foreach order vddh vdd
   alterparam vdd_first = $&first
@@ -20,7 +20,7 @@ foreach order vddh vdd
   let ilp = i(v.xlcp.vsense)
   let iln = i(v.xlcn.vsense)
   set file = startup_{$order}.raw
-  write $file outp outn vdd vddh gpa gna gpb gnb ilp iln
+  write $file outp outn loadp loadn vdd vddh gpa gna gpb gnb ilp iln
   let first = first + 1
 end
 .endc

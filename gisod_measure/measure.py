@@ -152,6 +152,21 @@ def differential_offset(t, load_a, switched_a, load_b, switched_b, level, start,
     return mean_a - mean_b
 
 
+def common_mode_deviation(t, a, b, reference, start, stop):
+    """Largest |(a + b)/2 - reference| over the window, reference a scalar or a trace."""
+    t, a = _trace(t, a)
+    _, b = _trace(t, b)
+    reference = np.broadcast_to(np.asarray(reference, dtype=float), t.shape)
+    _check_window(t, start, stop)
+    deviation = (a + b) / 2 - reference
+    if not np.all(np.isfinite(deviation)):
+        raise MeasurementError("the common mode holds values that are not finite")
+
+    inside = (t > start) & (t < stop)
+    ends = np.interp([start, stop], t, deviation)
+    return float(np.max(np.abs(np.concatenate((ends, deviation[inside])))))
+
+
 # COHERENT SPECTRUM
 
 @dataclass(frozen=True)

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasurementError, coherent_spectrum, driver_edges, differential_offset,
-                      frequency, limit_cycle_running, signed_gain, supply_power, whole_cycles)
+from .measure import (MeasurementError, coherent_spectrum, common_mode_deviation, driver_edges,
+                      differential_offset, frequency, limit_cycle_running, signed_gain,
+                      supply_power, whole_cycles)
 from .raw import RawFileError, load_vectors
 
 LOAD_OHM = 100.0  # differential line load
@@ -116,14 +117,16 @@ def _startup_run(file_name, names):
                             low=0.1 * final, high=0.9 * final)
         for node in ("outp", "outn"))
     il_peak = max(np.max(np.abs(waves["ilp"])), np.max(np.abs(waves["iln"])))
-    return waves, running, il_peak
+    ring = common_mode_deviation(time, waves["loadp"], waves["loadn"], half, start, stop)
+    return waves, running, il_peak, ring
 
 
 def startup():
-    common = ["outp", "outn", "vdd", "vddh", "ilp", "iln"]
+    common = ["outp", "outn", "loadp", "loadn", "vdd", "vddh", "ilp", "iln"]
     gates = ["gpa", "gna", "gpb", "gnb"]
-    vddh_first, running_vddh, peak_vddh = _startup_run("startup_vddh.raw", common + gates)
-    _, running_vdd, peak_vdd = _startup_run("startup_vdd.raw", common)
+    vddh_first, running_vddh, peak_vddh, ring_vddh = _startup_run("startup_vddh.raw",
+                                                                  common + gates)
+    _, running_vdd, peak_vdd, ring_vdd = _startup_run("startup_vdd.raw", common)
 
     # VDDH up while VDD is still absent
     waves = vddh_first
@@ -138,6 +141,7 @@ def startup():
 
     return [("running", int(running_vddh)), ("running", int(running_vdd)),
             ("il_peak_ma", peak_vddh * 1e3), ("il_peak_ma", peak_vdd * 1e3),
+            ("cm_ring_v", ring_vddh), ("cm_ring_v", ring_vdd),
             ("gp_below_vddh_v", gp_below), ("gn_high_v", gn_high),
             ("il_off_peak_ma", il_off * 1e3)]
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from conftest import driver_cycle, driver_waves, uneven_grid
 
-from gisod_measure import (MeasurementError, coherent_spectrum, crossings, cycle_mean,
-                           differential_offset, driver_edges, frequency, limit_cycle_running,
+from gisod_measure import (MeasurementError, coherent_spectrum, common_mode_deviation,
+                           crossings, cycle_mean, differential_offset, driver_edges, frequency, limit_cycle_running,
                            mean_over, signed_gain, supply_power)
 
 
@@ -303,3 +303,48 @@ def test_limit_cycle_with_a_missing_pulse():
     gap_start = 40e-9 + 47.5 * period
     node[(time > gap_start) & (time < gap_start + period)] = 0.0
     assert not limit_cycle_running(time, node, 2.5, 15e-6, 20e-6, 1.5e6, 3e6)
+
+
+# COMMON MODE
+
+def ringing_loads(first, second, reference=2.5):
+    """Load nodes whose common mode peaks at first, then at second, with a differential carrier."""
+    time = uneven_grid(0.0, 20e-6, 5e-9, seed=11)
+    common = np.where(time < 17e-6, first, second) * np.sin(2 * np.pi * 150e3 * time) ** 2
+    differential = 1.5 * np.sin(2 * np.pi * 2.1e6 * time)
+    return time, reference + common + differential / 2, reference + common - differential / 2
+
+
+def test_common_mode_known_answer():
+    time, loadp, loadn = ringing_loads(0.3, 0.3)
+    ring = common_mode_deviation(time, loadp, loadn, 2.5, 15e-6, 20e-6)
+    assert ring == pytest.approx(0.3, rel=0.01)
+    assert common_mode_deviation(time, loadp, loadn, 2.5, 0.0, 0.2e-6) < 0.015
+
+
+def test_common_mode_against_a_trace():
+    time, loadp, loadn = ringing_loads(0.3, 0.3)
+    half = np.full_like(time, 2.6)
+    assert common_mode_deviation(time, loadp, loadn, half, 15e-6, 20e-6) == \
+        pytest.approx(0.2, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.45), (-0.45, 0.2)])
+def test_common_mode_picks_the_worst_in_both_orders(first, second):
+    time, loadp, loadn = ringing_loads(first, second)
+    assert common_mode_deviation(time, loadp, loadn, 2.5, 15e-6, 20e-6) == \
+        pytest.approx(0.45, rel=0.01)
+    assert common_mode_deviation(time, loadn, loadp, 2.5, 15e-6, 20e-6) == \
+        pytest.approx(0.45, rel=0.01)
+
+
+def test_common_mode_failures():
+    time, loadp, loadn = ringing_loads(0.3, 0.3)
+    with pytest.raises(MeasurementError, match="the run covers"):
+        common_mode_deviation(time, loadp, loadn, 2.5, 15e-6, 25e-6)
+    garbled = loadp.copy()
+    garbled[len(garbled) // 2] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        common_mode_deviation(time, garbled, loadn, 2.5, 0.0, 20e-6)
+    with pytest.raises(ValueError, match="equal length"):
+        common_mode_deviation(time, loadp[:-5], loadn, 2.5, 15e-6, 20e-6)

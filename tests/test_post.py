@@ -126,7 +126,13 @@ def startup_run(path, vddh_first, running_b=True):
     gnb = np.where(absent, np.where(time > 3e-6, 0.2, 0.0), 5.0 - outn)
     ilp = np.where(absent, np.where((time > 3e-6) & (time < 3.1e-6), 0.4e-3, 0.0), 80e-3 * running)
     iln = np.where(absent, 0.0, -95e-3 * (running & running_b))
-    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(vdd)": vdd, "v(vddh)": vddh,
+    # The common mode rings 0.4 V in one order and 0.25 V in the other, each peak late in the run
+    ring = 0.4 if vddh_first else 0.25
+    common = vddh / 2 + np.where(time > 16e-6, ring * np.sin(2 * np.pi * 125e3 * (time - 16e-6)), 0.0)
+    loadp = common + 0.3 * np.sin(2 * np.pi * 2.1e6 * time)
+    loadn = 2 * common - loadp
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(loadp)": loadp,
+               "v(loadn)": loadn, "v(vdd)": vdd, "v(vddh)": vddh,
                "v(gpa)": gpa, "v(gna)": gna, "v(gpb)": gpb, "v(gnb)": gnb,
                "i(ilp)": ilp, "i(iln)": iln}
     write_raw(path, columns)
@@ -140,6 +146,7 @@ def test_startup(run_folder):
     assert figures(result.stdout) == [
         ("running", 1), ("running", 0),
         ("il_peak_ma", pytest.approx(95.0)), ("il_peak_ma", pytest.approx(80.0)),
+        ("cm_ring_v", pytest.approx(0.4, rel=1e-3)), ("cm_ring_v", pytest.approx(0.25, rel=1e-3)),
         ("gp_below_vddh_v", pytest.approx(0.12)), ("gn_high_v", pytest.approx(0.2)),
         ("il_off_peak_ma", pytest.approx(0.4)),
     ]
@@ -150,6 +157,15 @@ def test_startup_fails_without_an_interval_before_vdd(run_folder):
     startup_run(run_folder / "startup_vddh.raw", vddh_first=False)
     startup_run(run_folder / "startup_vdd.raw", vddh_first=False)
     assert_failed(run_post("startup", run_folder), "no interval with VDDH above 90 %")
+
+
+def test_startup_fails_without_the_load_nodes(run_folder):
+    startup_run(run_folder / "startup_vddh.raw", vddh_first=True)
+    plot = read_raw(run_folder / "startup_vddh.raw")[0]
+    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "v(loadn)"}
+    startup_run(run_folder / "startup_vdd.raw", vddh_first=False)
+    write_raw(run_folder / "startup_vddh.raw", columns)
+    assert_failed(run_post("startup", run_folder), "missing loadn")
 
 
 def test_startup_fails_with_a_file_missing(run_folder):
