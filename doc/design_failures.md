@@ -55,3 +55,37 @@ drives, so a junction diode conducts on a node that only a long-channel device h
 proved that this is the cause. Trapezoidal integration runs the 60 us tone and both start-up orders
 at tt without a halt, so the configuration now uses method = trap.
 
+
+## Dead time that followed temperature and process
+The first cut took its dead time from weak long-channel sense inverters (M15 at 0.42 by 16 um, M18 at
+0.42 by 20 um with a small MIM capacitor on SGP). Their current follows mobility and threshold, so the
+driver bench read 2.44 ns at ff, VDDH 5.5 V, -40 C and 6.72 ns on the falling edge at ss, VDDH 4.5 V,
+85 C, a spread wider than the 2 to 6 ns window. With plain sense inverters in their place the driver
+bench still read 0.45 to 1.44 ns over the five driver points, which is the part that the gate buffers
+and the sense thresholds contribute.
+
+The delay is now a ramp on a MIM capacitor. Each off-going gate holds its own ramp node at rest
+through a switch of its own device type, so the ramp starts only once that gate is below the
+bridge switch's threshold. A 20 uA mirror of the bench current then charges DN (3 by 3 um) up or
+discharges DP (2.8 by 2.8 um) down until an inverter trips near VDDH/2. The driver bench now reads
+2.84 to 4.32 ns at the five points. The top of that range is ss_cold at VDDH 5.5 V, because the trip
+level follows VDDH.
+
+## Unequal dead time on the two edges
+With both ramp capacitors at 3 by 3 um the falling edge ran 0.23 ns longer than the rising one at tt
+and 0.31 ns longer at ss_cold (driver bench, 3.73 and 4.04 ns). DP carries more wiring and the
+pfet_g5v0d10v5 switch's drain, so C2 was cut to 2.8 by 2.8 um. The two edges now lie within 0.18 ns
+of each other at every driver point.
+
+## Idle frequency too low for start-up at ss_cold
+The first cut idled at 2.08 MHz at tt and 1.65 MHz at ss_cold, and start-up at ss_cold fell to
+1.49 MHz while the common-mode ring made one switch edge hard. The comparator bench split its delay at
+tt into 1.7 ns to the preamp crossing, 2.4 ns in the replica inverter, 3.1 ns in the delay stage and
+0.9 ns in the output inverter (4.2 ns and 2.2 ns for the last two at ss_cold). The delay-stage
+capacitors were cut from 6.3 to 4 um square, which shortens the two slowest parts most at ss_cold.
+The idle bench now reads 2.30 MHz at tt, 1.83 MHz at ss_cold and 2.80 MHz at ff_hot, and single
+start-up periods at ss_cold stay at 1.66 MHz or more.
+
+Widening the delay stage's discharge devices (M22 and M26 from 0.5 to 2 um) to cut the ss_cold part
+further was tried on the comparator bench and dropped. It loaded LA and LB, and the falling delay at
+ff_hot grew from 5.2 to 6.2 ns.
