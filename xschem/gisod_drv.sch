@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1720 950 0 1 {name=l70 lab=VDDH}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 1050 0 0 {name=M48 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1050 0 1 {name=l71 lab=VSS}
 T {DEAD TIME: BENCH-CURRENT RAMPS ON MIM CAPACITORS, RELEASED BY THE OFF-GOING GATE} 100 1380 0 0 0.4 0.4 {}
-T {Each gate may turn on only after the other gate is below its own switch threshold and a ramp of C dV / I has crossed the VDDH/2 trip of an inverter. I comes from the bench current and C is MIM, so the ramp holds within about 25 % over the corners.} 100 1410 0 0 0.2 0.2 {}
+T {Each gate may turn on only after the other gate is below its own switch threshold and a ramp of C dV / I has crossed the VDDH/2 trip of an inverter. I comes from the bench current and C is MIM, so the ramp does not follow mobility or temperature. The trip level follows VDDH, which makes the dead time longest at VDDH 5.5 V.} 100 1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 1450 0 0 {name=l72 lab=VDDH}
 C {devices/lab_pin.sym} 200 1950 0 0 {name=l73 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1560 0 0 {name=M52 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
