@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff clean
+.PHONY: all netlists python test run signoff layout layout-png clean
 
 all: netlists
 
@@ -15,6 +15,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# LAYOUT
+# Magic runs headless from the kit's own startup file, with a scratch HOME
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/gisod_*.tcl))
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/home
+	HOME=$(CURDIR)/build/layout/home magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@! grep -q "^Error\|Error parsing" build/layout/$*.log || (grep "Error" build/layout/$*.log; false)
+	@test -s $@
+
+layout-png: build/layout/gisod_comp.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/gisod_comp_layout.png
 
 python:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
