@@ -221,16 +221,17 @@ set bank_p [list \
     [pmos M31 M29 {VDD OUTB} {DB}]]
 
 # CHANNELS
-# Horizontal metal2 tracks, one per net, listed bottom to top.  Stubs of metal1
+# Horizontal metal2 tracks listed bottom to top, one per net or one shared by a
+# branch A net and its branch B mirror (A|B), which stay on their own sides.  Stubs of metal1
 # come straight from each terminal to its track; metal3 columns join a net's
 # tracks across the rows.
 set rail_vss 5.0
-set chan(C0) {CASC TAIL PA PB PBIAS}
-set chan(C1l) {NB NC VSS PA PB}
-set chan(C1u) {VSS SNA SNB LA LB TAIL PA PB OUT OUTB DA DB}
-set chan(C2l) {VSS INP INM NB PA PB LA LB DA DB OUT OUTB}
-set chan(C2u) {VDD PBIAS PA PB LA LB DA DB OUT OUTB}
-set chan(C3) {OUT OUTB DA DB SPA SPB LA LB PA PB PBIAS}
+set chan(C0) {PBIAS CASC TAIL PB PA}
+set chan(C1l) {PA PB VSS NC NB}
+set chan(C1u) {VSS SNA|SNB DA|DB TAIL OUT OUTB LA|LB PB PA}
+set chan(C2l) {INP INM PA PB LA|LB VSS DA|DB NB OUT OUTB}
+set chan(C2u) {OUT OUTB DA|DB VDD PBIAS LA|LB PB PA}
+set chan(C3) {PA PB LA|LB DA|DB SPA|SPB OUT OUTB PBIAS}
 
 proc max_w {row} {
     set m 0
@@ -242,8 +243,12 @@ proc max_w {row} {
 
 proc track_y {channel net} {
     global chan chan_y pitch
-    set i [lsearch -exact $chan($channel) $net]
-    if {$i < 0} {error "net $net has no track in $channel"}
+    set i 0
+    foreach slot $chan($channel) {
+        if {$net in [split $slot |]} break
+        incr i
+    }
+    if {$i == [llength $chan($channel)]} {error "net $net has no track in $channel"}
     return [expr {$chan_y($channel) + $i * $pitch}]
 }
 
@@ -413,12 +418,21 @@ foreach {net x channels} $columns {
 }
 
 # TRACKS
+set drawn {}
 dict for {key span} $spans {
     lassign $key channel net
     lassign $span lo hi
     set y [track_y $channel $net]
+    set lo [expr {$lo - 0.2}]
+    set hi [expr {$hi + 0.2}]
+    foreach {other_y other_lo other_hi other_net} $drawn {
+        if {$other_y == $y && $lo < $other_hi + 0.3 && $other_lo < $hi + 0.3} {
+            error "tracks $net and $other_net meet in $channel"
+        }
+    }
+    lappend drawn $y $lo $hi $net
     set half [expr {$track_w / 2.0}]
-    rect m2 [expr {$lo - 0.2}] [expr {$y - $half}] [expr {$hi + 0.2}] [expr {$y + $half}]
+    rect m2 $lo [expr {$y - $half}] $hi [expr {$y + $half}]
 }
 
 # RAILS AND TAPS
