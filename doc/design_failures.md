@@ -55,3 +55,46 @@ drives, so a junction diode conducts on a node that only a long-channel device h
 proved that this is the cause. Trapezoidal integration runs the 60 us tone and both start-up orders
 at tt without a halt, so the configuration now uses method = trap.
 
+
+## Comparator layout
+
+The following entries were met while the comparator was drawn and extracted. DRC and LVS come from
+`signoff extract signoff/core.toml gisod_comp` and `signoff run signoff/core.toml --only drc,lvs,pex`,
+and the delays from `signoff sim signoff/core.toml comparator` on the extracted cell.
+
+### Gate contacts off their stubs
+The kit's MOS generator centres the outline of a device, not its diffusion. With the gate contacted on
+one side only, every device sat 0.14 to 0.18 um off the place we had computed, and 628 metal1 spacing
+and minimum-area errors appeared where the gate stubs stopped short of their pads. The script now finds
+the diffusion and poly contacts in each generated cell and places the cell by them.
+
+### Generated cells drawn twice
+A rerun loaded the device cells left by the previous run and drew into them again, which stacked two
+copies of some devices and gave poly and contact spacing errors. The script now deletes its old cells
+before it draws.
+
+### Top-cell paint over subcell metal
+Straps of metal3 and metal4 that partly overlapped the MIM cell were refused by Magic ("this layer can't
+abut or partially overlap between subcells"). Each generated cell is now flattened into the top cell
+as it is placed.
+
+### MIM spacing, track notches and latch-up
+The via3 that takes the top plate up sat 0.65 um above the capacitor, against 1.34 um for unrelated
+metal3 (capm.11), so the capacitors moved down. Metal2 tracks 0.2 um wide left notches under the
+0.28 um via2 pads (met2.2), so the tracks are now 0.28 um wide. The second NMOS row was more than 15 um
+from the substrate tap at the VSS rail (LU.2), so a second tap runs between the two lower channels and
+takes VSS from that row's own stubs.
+
+### Pair dummies counted as devices
+Dummies that shared a PA end of the input pair had their drain and source both on PA and their gate on
+VSS. LVS counted them as an extra nfet on PA (22 in the layout against 21), because only a device with
+every terminal on one net is dropped. The pair's dummies now stand on their own diffusion at 0.3 um,
+with every terminal on VSS.
+
+### Extracted delay far above the schematic
+The first extraction read 12.3 and 15.3 ns at tt (rising and falling), against 8.05 and 9.43 ns on
+the schematic, with 236 fF of wiring in all and 18 fF on PA, 15 fF on DA and 10 fF on LA. Shared
+tracks for each branch-A net and its branch-B mirror and the sensitive tracks moved next to their rows
+cut the cell height by 5 um and PA to 12 fF, which gave 11.6 and 14.6 ns. That still breaks the
+comparator's window of 6.4 to 12.7 ns, so the row stands open. The delay stage charges DA at 7.5 uA,
+so its 17 fF of wiring adds about 2 ns to the falling edge alone.
