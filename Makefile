@@ -30,8 +30,9 @@ build/layout/%.gds: layout/%.tcl
 	@! grep -q "^Error\|Error parsing" build/layout/$*.log || (grep "Error" build/layout/$*.log; false)
 	@test -s $@
 
-layout-png: build/layout/gisod_comp.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/gisod_comp_layout.png
+layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/gisod_comp.gds doc/gisod_comp_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/gisod_bias.gds doc/gisod_bias_layout.png
 
 python:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
