@@ -24,7 +24,7 @@ PYTHON_EXE ?= python3
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout/home
 	HOME=$(CURDIR)/build/layout/home magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@! grep -q "^Error\|Error parsing" build/layout/$*.log || (grep "Error" build/layout/$*.log; false)

@@ -32,98 +32,11 @@ set track_w 0.28
 set stub_w 0.26
 set column_w 0.4
 set edge 20.4           ;# half width of the rails
+set cap_edge 1.6        ;# top-plate via to the capacitor edge (capm.11 asks 1.34)
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-foreach stale [glob -nocomplain gisod_comp*.mag] {
-    file delete $stale
-}
-
-# PAINT HELPERS
-proc grid {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# DEVICES
-# Each device is drawn by the kit's generator into its own cell and placed with
-# its centre at (x, y).  Gates are contacted on one side only, toward the
-# channel that carries them, so the other side is free for the diffusion stubs.
-set devices {}
-
-proc place {name generator w l nf x y gate_side regions gates} {
-    global devices
-    set defaults [sky130::${generator}_defaults]
-    set params [dict merge $defaults [dict create w $w l $l nf $nf guard 0 \
-        topc [expr {$gate_side eq "n"}] botc [expr {$gate_side eq "s"}]]]
-    set cell gisod_comp_[string tolower $name]
-    load $cell -silent
-    sky130::${generator}_draw $params
-
-    # The generator centres the device's outline, not its diffusion, so the
-    # diffusion and gate contacts are found and the cell placed by them
-    box values -50um -50um 50um 50um
-    select area ndiffc
-    select area pdiffc
-    set diff_box [select bbox]
-    select clear
-    select area polycont
-    set poly_box [select bbox]
-    select clear
-    set diff_y [magic::i2u [expr {([lindex $diff_box 1] + [lindex $diff_box 3]) / 2.0}]]
-    set pad_y [magic::i2u [expr {([lindex $poly_box 1] + [lindex $poly_box 3]) / 2.0}]]
-    save $cell
-
-    load gisod_comp -silent
-    set origin_y [expr {$y - $diff_y}]
-    box values [grid $x]um [grid $origin_y]um [grid $x]um [grid $origin_y]um
-    getcell $cell child 0 0
-    flatten -doinplace
-    set gate_y [expr {$origin_y + $pad_y}]
-    lappend devices [list $name $generator $w $l $nf $x $y $gate_y $regions $gates]
-}
-
-proc finger_pitch {l} {
-    return [expr {$l + 0.29}]
-}
-
-proc half_width {l nf} {
-    return [expr {$nf * [finger_pitch $l] / 2.0 + 0.145}]
-}
-
-# Terminal positions: diffusion i (0..nf) and gate j (0..nf-1)
-proc region_x {x l nf i} {
-    return [expr {$x + ($i - $nf / 2.0) * [finger_pitch $l]}]
-}
-
-proc gate_x {x l nf j} {
-    return [expr {$x + ($j + 0.5 - $nf / 2.0) * [finger_pitch $l]}]
-}
-
-load gisod_comp -silent
+set top gisod_comp
+source [file join [file dirname [info script]] devices.tcl]
+start_cell
 
 # ROWS
 # A row is listed left to right as {name generator finger_w l nf regions gates}.
@@ -137,25 +50,6 @@ proc size_of {name {parts 1}} {
 # A device split into a and b halves at either end of a row
 proc parts_of {name} {
     return [expr {[string match {*[ab]} $name] ? 2 : 1}]
-}
-
-# A device's optional eighth entry is its own spacing to the next one
-proc row_layout {row spacing} {
-    set x 0
-    set placed {}
-    foreach dev $row {
-        lassign $dev name generator w l nf regions gates next
-        if {$next eq ""} {set next $spacing}
-        set hw [half_width $l $nf]
-        lappend placed [concat [list [expr {$x + $hw}]] [lrange $dev 0 6]]
-        set x [expr {$x + 2 * $hw + $next}]
-    }
-    set shift [expr {($x - $next) / 2.0}]
-    set centred {}
-    foreach dev $placed {
-        lappend centred [lreplace $dev 0 0 [expr {[lindex $dev 0] - $shift}]]
-    }
-    return $centred
 }
 
 proc nmos {name base regions gates} {
@@ -187,10 +81,10 @@ set bank_n1 [list \
     [nmos M19b M19 {PBIAS VSS} {NB}]]
 
 set bank_n2 [list \
+    [nmos M24 M24 {SNA VSS SNA VSS SNA} {NB NB NB NB}] \
+    [nmos M34 M34 {VSS OUT} {OUTB}] \
     [nmos M30 M30 {OUT VSS} {DA}] \
-    [nmos M34 M34 {OUT VSS} {OUTB}] \
-    [nmos M24 M24 {VSS SNA VSS SNA VSS} {NB NB NB NB}] \
-    [nmos M22 M22 {SNA DA} {LA}] \
+    [nmos M22 M22 {DA SNA} {LA}] \
     [nmos M15 M15 {VSS LA VSS} {NB NB}] \
     [nmos M14 M14 {LA VSS} {PA}] \
     [list DUMA sky130_fd_pr__nfet_01v8 $pair_w $pair_l 1 {VSS VSS} {VSS} 0.3] \
@@ -199,208 +93,127 @@ set bank_n2 [list \
     [list DUMB sky130_fd_pr__nfet_01v8 $pair_w $pair_l 1 {VSS VSS} {VSS}] \
     [nmos M17 M14 {VSS LB} {PB}] \
     [nmos M18 M15 {VSS LB VSS} {NB NB}] \
-    [nmos M26 M22 {DB SNB} {LB}] \
-    [nmos M28 M24 {VSS SNB VSS SNB VSS} {NB NB NB NB}] \
-    [nmos M36 M34 {VSS OUTB} {OUT}] \
-    [nmos M32 M30 {VSS OUTB} {DB}]]
+    [nmos M26 M22 {SNB DB} {LB}] \
+    [nmos M32 M30 {VSS OUTB} {DB}] \
+    [nmos M36 M34 {OUTB VSS} {OUT}] \
+    [nmos M28 M24 {SNB VSS SNB VSS SNB} {NB NB NB NB}]]
 
 set bank_p [list \
+    [pmos M23 M23 {VDD SPA} {PBIAS}] \
+    [pmos M33 M33 {VDD OUT} {OUTB}] \
     [pmos M29 M29 {OUT VDD} {DA}] \
-    [pmos M33 M33 {OUT VDD} {OUTB}] \
     [pmos M21 M21 {DA SPA} {LA}] \
-    [pmos M23 M23 {SPA VDD} {PBIAS}] \
+    [pmos M13 M13 {LA VDD} {PA} sky130_fd_pr__pfet_01v8_lvt] \
     [pmos M20a M20 {VDD PBIAS} {PBIAS}] \
-    [pmos M13 M13 {VDD LA} {PA} sky130_fd_pr__pfet_01v8_lvt] \
     [list LOADP sky130_fd_pr__pfet_01v8_lvt $pload_w $pload_l 6 \
         {VDD VDD PA VDD PB VDD VDD} {VDD PA PB PA PB VDD}] \
-    [pmos M16 M13 {LB VDD} {PB} sky130_fd_pr__pfet_01v8_lvt] \
     [pmos M20b M20 {PBIAS VDD} {PBIAS}] \
-    [pmos M27 M23 {VDD SPB} {PBIAS}] \
+    [pmos M16 M13 {VDD LB} {PB} sky130_fd_pr__pfet_01v8_lvt] \
     [pmos M25 M21 {SPB DB} {LB}] \
-    [pmos M35 M33 {VDD OUTB} {OUT}] \
-    [pmos M31 M29 {VDD OUTB} {DB}]]
+    [pmos M31 M29 {VDD OUTB} {DB}] \
+    [pmos M35 M33 {OUTB VDD} {OUT}] \
+    [pmos M27 M23 {SPB VDD} {PBIAS}]]
+
+if {[info exists env(SHOW_ROWS)]} {
+    foreach {row spacing} [list $bank_n1 $gap $bank_n2 $gap $bank_p $pgap] {
+        foreach dev [row_layout $row $spacing] {
+            lassign $dev x name generator w l nf regions gates
+            set r {}
+            for {set i 0} {$i <= $nf} {incr i} {lappend r [format %.2f [region_x $x $l $nf $i]]}
+            set g {}
+            for {set j 0} {$j < $nf} {incr j} {lappend g [format %.2f [gate_x $x $l $nf $j]]}
+            puts "ROW $name x=[format %.2f $x] hw=[format %.2f [half_width $l $nf]] regions=$regions@$r gates=$gates@$g"
+        }
+        puts "ROW ----"
+    }
+    quit -noprompt
+}
 
 # CHANNELS
-# Horizontal metal2 tracks listed bottom to top, one per net or one shared by a
-# branch A net and its branch B mirror (A|B), which stay on their own sides.  Stubs of metal1
-# come straight from each terminal to its track; metal3 columns join a net's
-# tracks across the rows.
-set rail_vss 5.0
+# OUT crosses to branch B's keeper in C2l and OUTB crosses to branch A's in C2u,
+# each in one channel only and well apart, because the two switch in opposite
+# directions and their coupling counts twice.  A short jumper column at the
+# far end takes each of them into the other channel.
+set rail_vss 0.0
 set chan(C0) {PBIAS CASC TAIL PB PA}
 set chan(C1l) {PA PB VSS NC NB}
-set chan(C1u) {VSS SNA|SNB DA|DB TAIL OUT OUTB LA|LB PB PA}
-set chan(C2l) {INP INM PA PB LA|LB VSS DA|DB NB OUT OUTB}
+set chan(C1u) {VSS SNA|SNB DA|DB TAIL OUT|OUTB LA|LB PB PA}
+set chan(C2l) {INP INM PA PB LA|LB NB VSS DA|DB OUT OUTB}
 set chan(C2u) {OUT OUTB DA|DB VDD PBIAS LA|LB PB PA}
-set chan(C3) {PA PB LA|LB DA|DB SPA|SPB OUT OUTB PBIAS}
-
-proc max_w {row} {
-    set m 0
-    foreach dev $row {
-        set m [expr {max($m, [lindex $dev 2])}]
-    }
-    return $m
-}
-
-proc track_y {channel net} {
-    global chan chan_y pitch
-    set i 0
-    foreach slot $chan($channel) {
-        if {$net in [split $slot |]} break
-        incr i
-    }
-    if {$i == [llength $chan($channel)]} {error "net $net has no track in $channel"}
-    return [expr {$chan_y($channel) + $i * $pitch}]
-}
+set chan(C3) {PA PB LA|LB DA|DB SPA|SPB OUT|OUTB PBIAS}
 
 set chan_y(C0) [expr {$rail_vss + 1.0}]
-set n1_bottom [expr {$chan_y(C0) + $pitch * ([llength $chan(C0)] - 1) + 0.6}]
+set n1_bottom [expr {[channel_top C0] + 0.6}]
 set n1_top [expr {$n1_bottom + [max_w $bank_n1]}]
 set chan_y(C1l) [expr {$n1_top + 0.9}]
-set tap_y [expr {$chan_y(C1l) + $pitch * ([llength $chan(C1l)] - 1) + 0.65}]
+set tap_y [expr {[channel_top C1l] + 0.65}]
 set chan_y(C1u) [expr {$tap_y + 0.65}]
-set n2_bottom [expr {$chan_y(C1u) + $pitch * ([llength $chan(C1u)] - 1) + 0.6}]
+set n2_bottom [expr {[channel_top C1u] + 0.6}]
 set n2_top [expr {$n2_bottom + [max_w $bank_n2]}]
 set chan_y(C2l) [expr {$n2_top + 0.9}]
-set chan_y(C2u) [expr {$chan_y(C2l) + $pitch * [llength $chan(C2l)]}]
-set p_bottom [expr {$chan_y(C2u) + $pitch * ([llength $chan(C2u)] - 1) + 0.8}]
+set chan_y(C2u) [expr {[channel_top C2l] + $pitch}]
+set p_bottom [expr {[channel_top C2u] + 0.8}]
 set p_top [expr {$p_bottom + [max_w $bank_p]}]
 set chan_y(C3) [expr {$p_top + 0.6}]
-set rail_vdd [expr {$chan_y(C3) + $pitch * ([llength $chan(C3)] - 1) + 1.0}]
+set rail_vdd [expr {[channel_top C3] + 1.0}]
+
+# The second NMOS row is too far from the rail for latch-up, so a substrate
+# tap runs between the lower channels and takes VSS from that row's own stubs
+set rail(C0,VSS) $rail_vss
+set rail(C3,VDD) $rail_vdd
+set stretch(C1u,VSS) $tap_y
 
 # PLACEMENT
 # NMOS rows are top-aligned with gates contacted north; the PMOS row is
 # bottom-aligned with gates contacted south
-foreach {bank top bottom side down up} [list \
-        $bank_n1 $n1_top {} n C0 C1l \
-        $bank_n2 $n2_top {} n C1u C2l \
-        $bank_p {} $p_bottom s C3 C2u] {
-    foreach dev [row_layout $bank [expr {$side eq "s" ? $pgap : $gap}]] {
-        lassign $dev x name generator w l nf regions gates
-        if {$side eq "n"} {
-            set y [expr {$top - $w / 2.0}]
-        } else {
-            set y [expr {$bottom + $w / 2.0}]
-        }
-        place $name $generator $w $l $nf $x $y $side $regions $gates
-        set terminal_channel($name) [list $down $up]
-    }
-}
-
-# STUBS
-# Every terminal gets a metal1 stub to its track, or to a rail for the supplies
-set spans [dict create]
-
-proc reach {channel net x} {
-    global spans
-    set key "$channel $net"
-    if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] lo hi
-        dict set spans $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        dict set spans $key [list $x $x]
-    }
-}
-
-proc stub {x y_from channel net} {
-    global stub_w rail_vss rail_vdd
-    set half [expr {$stub_w / 2.0}]
-    if {$net eq "VSS" && $channel eq "C0"} {
-        rect m1 [expr {$x - $half}] [expr {$rail_vss}] [expr {$x + $half}] $y_from
-        return
-    }
-    if {$net eq "VDD" && $channel eq "C3"} {
-        rect m1 [expr {$x - $half}] $y_from [expr {$x + $half}] [expr {$rail_vdd}]
-        return
-    }
-    set y [track_y $channel $net]
-    set y_end $y
-    if {$net eq "VSS" && $channel eq "C1u"} {
-        global tap_y
-        set y_end $tap_y
-    }
-    rect m1 [expr {$x - $half}] [expr {min($y_end, $y_from)}] [expr {$x + $half}] [expr {max($y_end, $y_from)}]
-    via1 $x $y
-    reach $channel $net $x
-}
-
-foreach dev $devices {
-    lassign $dev name generator w l nf x y gate_y regions gates
-    lassign $terminal_channel($name) diff_channel gate_channel
-    for {set i 0} {$i <= $nf} {incr i} {
-        stub [region_x $x $l $nf $i] $y $diff_channel [lindex $regions $i]
-    }
-    for {set j 0} {$j < $nf} {incr j} {
-        stub [gate_x $x $l $nf $j] $gate_y $gate_channel [lindex $gates $j]
-    }
-}
+place_row $bank_n1 $gap n $n1_top C0 C1l
+place_row $bank_n2 $gap n $n2_top C1u C2l
+place_row $bank_p $pgap s $p_bottom C3 C2u
+wire_devices
 
 # COLUMNS
-# Metal3 verticals at hand-picked x, each joining one net's tracks
+# Metal3 verticals at hand-picked x, each joining one net's tracks.  DA and LA
+# stand between the delay-stage devices that they join, and OUT between its
+# drivers.
 set columns {
-    OUT   -16.0 {C1u C2l C2u C3}
-    PBIAS -12.5 {C0 C2u C3}
-    DA    -11.0 {C1u C2l C2u C3}
-    LA    -7.5  {C1u C2l C2u C3}
+    OUTB  -13.4 {C2l C2u}
+    OUT   -11.9 {C1u C2l C3}
+    DA    -10.0 {C1u C2l C2u C3}
+    LA    -7.8  {C1u C2l C2u C3}
     NB    -5.5  {C1l C2l}
+    PBIAS -4.0  {C0 C2u C3}
     PA    -2.8  {C0 C1l C1u C2l C2u C3}
     TAIL  0.0   {C0 C1u}
     PB    2.8   {C0 C1l C1u C2l C2u C3}
-    LB    7.5   {C1u C2l C2u C3}
-    DB    11.0  {C1u C2l C2u C3}
-    OUTB  16.0  {C1u C2l C2u C3}
+    VDD   4.4   {C2u}
+    LB    7.8   {C1u C2l C2u C3}
+    DB    10.0  {C1u C2l C2u C3}
+    OUTB  11.9  {C1u C2u C3}
+    OUT   13.4  {C2l C2u}
     VSS   -19.8 {C1l C1u C2l}
     VSS   19.8  {C1l C1u C2l}
-    VDD   4.4   {C2u}
-}
-
-proc column {net x channels {y_low {}} {y_high {}}} {
-    global column_w
-    set ys {}
-    foreach channel $channels {
-        set y [track_y $channel $net]
-        via2 $x $y
-        reach $channel $net $x
-        lappend ys $y
-    }
-    if {$y_low ne {}} {lappend ys $y_low}
-    if {$y_high ne {}} {lappend ys $y_high}
-    set ys [lsort -real $ys]
-    set half [expr {$column_w / 2.0}]
-    rect m3 [expr {$x - $half}] [lindex $ys 0] [expr {$x + $half}] [lindex $ys end]
-}
-
-# Supply columns land on the metal1 rails through a via stack
-proc rail_stack {x y} {
-    via1 $x $y
-    via2 $x $y
 }
 
 # MIM CAPACITORS
-# C1 and C2 sit under the VSS rail, bottom plate to VSS by a metal3 strap and
-# top plate up to the delay-stage column by metal4 and via3
-set cap_y [expr {$rail_vss - 6.2}]
-set cap_x 10.0
+# C1 and C2 sit at the outer ends of the first NMOS row, under the delay
+# stage.  The bottom plate joins the VSS column at the cell edge, and the top
+# plate reaches the foot of the DA or DB column at the tap by metal4.
+set cap_y [expr {$rail_vss + 1.0 + $cap_l / 2.0}]
+set cap_x [expr {$edge - 0.6 - $cap_w / 2.0}]
 foreach {name net sign} {C1 DA -1 C2 DB 1} {
-    set cell gisod_comp_[string tolower $name]
-    load $cell -silent
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $cap_w l $cap_l]]
-    save $cell
-    load gisod_comp -silent
     set x [expr {$sign * $cap_x}]
-    box values [grid $x]um [grid $cap_y]um [grid $x]um [grid $cap_y]um
-    getcell $cell child 0 0
-    flatten -doinplace
+    place_cap $name $cap_w $cap_l $x $cap_y
+    set cap_top [expr {$cap_y + $cap_l / 2.0}]
 
-    set col_x [expr {$sign * 11.0}]
-    set via_y [expr {$cap_y + $cap_l / 2.0 + 1.6}]
-    rect m4 [expr {$col_x - 0.3}] [expr {$cap_y + $cap_l / 2.0 - 1.0}] [expr {$col_x + 0.3}] [expr {$via_y + 0.2}]
+    set col_x [expr {$sign * 10.0}]
+    set via_y [expr {max($tap_y, $cap_top + $cap_edge)}]
+    rect m4 [expr {$x - 0.3}] [expr {$cap_top - 1.0}] [expr {$x + 0.3}] [expr {$via_y + 0.3}]
+    rect m4 [expr {min($x, $col_x) - 0.3}] [expr {$via_y - 0.3}] [expr {max($x, $col_x) + 0.3}] [expr {$via_y + 0.3}]
     via3 $col_x $via_y
     set cap_column_bottom($net) $via_y
 
-    set strap_x [expr {$x - 3.2}]
-    rect m3 [expr {$strap_x - 0.3}] [expr {$cap_y + $cap_l / 2.0}] [expr {$strap_x + 0.3}] [expr {$rail_vss + 0.2}]
-    rail_stack $strap_x $rail_vss
+    set plate_x [expr {$x + $sign * $cap_w / 2.0}]
+    rect m3 [expr {min($plate_x, $sign * 19.8) - 0.2}] [expr {$cap_y - 1.0}] [expr {max($plate_x, $sign * 19.8) + 0.2}] [expr {$cap_y + 1.0}]
 }
 
 foreach {net x channels} $columns {
@@ -417,62 +230,24 @@ foreach {net x channels} $columns {
     }
 }
 
-# TRACKS
-set drawn {}
-dict for {key span} $spans {
-    lassign $key channel net
-    lassign $span lo hi
-    set y [track_y $channel $net]
-    set lo [expr {$lo - 0.2}]
-    set hi [expr {$hi + 0.2}]
-    foreach {other_y other_lo other_hi other_net} $drawn {
-        if {$other_y == $y && $lo < $other_hi + 0.3 && $other_lo < $hi + 0.3} {
-            error "tracks $net and $other_net meet in $channel"
-        }
-    }
-    lappend drawn $y $lo $hi $net
-    set half [expr {$track_w / 2.0}]
-    rect m2 $lo [expr {$y - $half}] $hi [expr {$y + $half}]
-}
+draw_tracks
 
 # RAILS AND TAPS
-proc tap {diff contact y m1_half} {
-    global edge
-    rect m1 -$edge [expr {$y - $m1_half}] $edge [expr {$y + $m1_half}]
-    rect $diff -$edge [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
-    rect $contact [expr {-$edge + 0.15}] [expr {$y - 0.085}] [expr {$edge - 0.15}] [expr {$y + 0.085}]
-    rect li [expr {-$edge + 0.07}] [expr {$y - 0.17}] [expr {$edge - 0.07}] [expr {$y + 0.17}]
-    rect mcon [expr {-$edge + 0.2}] [expr {$y - 0.085}] [expr {$edge - 0.2}] [expr {$y + 0.085}]
-}
-
 tap psd psc $rail_vss 0.4
 rect nwell [expr {-$edge - 0.4}] [expr {$p_bottom - 0.9}] [expr {$edge + 0.4}] [expr {$rail_vdd + 0.7}]
 tap nsd nsc $rail_vdd 0.4
-
-# The second row of NMOS is too far from the rail for latch-up, so a substrate
-# tap runs between the channels and takes VSS from that row's own stubs
 tap psd psc $tap_y 0.17
 
 # PORTS
-set port_index 1
-foreach {net layer x y} [list \
-        INP m2 0.0 [track_y C2l INP] \
-        INM m2 0.0 [track_y C2l INM] \
-        OUT m2 -15.5 [track_y C3 OUT] \
-        OUTB m2 15.5 [track_y C3 OUTB] \
-        NB m2 -6.5 [track_y C1l NB] \
-        NC m2 -5.0 [track_y C1l NC] \
-        VDD m1 0.0 $rail_vdd \
-        VSS m1 0.0 $rail_vss] {
-    box values [grid [expr {$x - 0.05}]]um [grid [expr {$y - 0.05}]]um [grid [expr {$x + 0.05}]]um [grid [expr {$y + 0.05}]]um
-    label $net c $layer
-    port make $port_index
-    incr port_index
-}
+ports [list \
+    INP m2 0.0 [track_y C2l INP] \
+    INM m2 0.0 [track_y C2l INM] \
+    OUT m2 -11.1 [track_y C3 OUT] \
+    OUTB m2 11.1 [track_y C3 OUTB] \
+    NB m2 -6.5 [track_y C1l NB] \
+    NC m2 -5.0 [track_y C1l NC] \
+    VDD m1 0.0 $rail_vdd \
+    VSS m1 0.0 $rail_vss]
 
-# OUTPUT
-select top cell
-save gisod_comp
-gds write gisod_comp
-puts "gisod_comp: [box size] rails at $rail_vss and $rail_vdd"
+finish_cell
 quit -noprompt
