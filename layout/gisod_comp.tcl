@@ -136,10 +136,10 @@ if {[info exists env(SHOW_ROWS)]} {
 # far end takes each of them into the other channel.
 set rail_vss 0.0
 set chan(C0) {PBIAS CASC TAIL PB PA}
-set chan(C1l) {PA PB VSS NC NB}
-set chan(C1u) {VSS SNA|SNB DA|DB TAIL OUT|OUTB LA|LB PB PA}
-set chan(C2l) {INP INM PA PB LA|LB NB VSS DA|DB OUT OUTB}
-set chan(C2u) {OUT OUTB DA|DB VDD PBIAS LA|LB PB PA}
+set chan(C1l) {PA VSS PB NC NB}
+set chan(C1u) {VSS SNA|SNB DA|DB OUT|OUTB LA|LB PB TAIL PA}
+set chan(C2l) {INP INM PA PB LA|LB NB DA|DB VSS OUT OUTB}
+set chan(C2u) {OUT OUTB DA|DB PBIAS LA|LB PB VDD PA}
 set chan(C3) {PA PB LA|LB DA|DB SPA|SPB OUT|OUTB PBIAS}
 
 set chan_y(C0) [expr {$rail_vss + 1.0}]
@@ -177,18 +177,19 @@ wire_devices
 # drivers.
 set columns {
     OUTB  -13.4 {C2l C2u}
-    OUT   -11.9 {C1u C2l C3}
+    OUT   -12.3 {C1u C2l C3}
     DA    -10.0 {C1u C2l C2u C3}
     LA    -7.8  {C1u C2l C2u C3}
-    NB    -5.5  {C1l C2l}
-    PBIAS -4.0  {C0 C2u C3}
-    PA    -2.8  {C0 C1l C1u C2l C2u C3}
+    PBIAS -5.5  {C0 C2u C3}
+    NB    -4.4  {C1l C2l}
+    PA    -1.9  {C0 C1l C1u C2l C2u C3}
     TAIL  0.0   {C0 C1u}
-    PB    2.8   {C0 C1l C1u C2l C2u C3}
+    PB    1.9   {C0 C1l C1u C2l C2u C3}
     VDD   4.4   {C2u}
+    PBIAS 5.5   {C0 C2u C3}
     LB    7.8   {C1u C2l C2u C3}
     DB    10.0  {C1u C2l C2u C3}
-    OUTB  11.9  {C1u C2u C3}
+    OUTB  12.3  {C1u C2u C3}
     OUT   13.4  {C2l C2u}
     VSS   -19.8 {C1l C1u C2l}
     VSS   19.8  {C1l C1u C2l}
