@@ -98,3 +98,53 @@ tracks for each branch-A net and its branch-B mirror and the sensitive tracks mo
 cut the cell height by 5 um and PA to 12 fF, which gave 11.6 and 14.6 ns. That still breaks the
 comparator's window of 6.4 to 12.7 ns, so the row stands open. The delay stage charges DA at 7.5 uA,
 so its 17 fF of wiring adds about 2 ns to the falling edge alone.
+
+## Bias layout and comparator wiring
+
+The bias cell and the second comparator floorplan share their placement and wiring procedures. The
+figures below are per-net wiring from `signoff extract signoff/core.toml gisod_comp` and delays from
+`signoff sim signoff/core.toml comparator --corner tt,ss_cold,ff_hot -j 2` on the extracted comparator
+and bias, with the driver on its schematic.
+
+### Port labels moved onto vias
+The first bias cell put its IREF, NB and NC labels on the metal2 track where a metal3 column lands.
+Magic moved them to via2 ("Moving label from metal2 to via2"). The labels now sit on the bare track
+between a column and the nearest stub.
+
+### OUT and OUTB coupled along four channels
+Each output ran a track in all four channels of the upper rows, and in each channel the OUT and OUTB
+tracks were neighbours across the whole cell, because branch B's keeper takes its gate from OUT and
+branch A's from OUTB. They coupled by 8.8 fF, which counts twice because the two switch in opposite
+directions. OUT now crosses only in C2l and OUTB only in C2u, three tracks apart, with a short jumper
+column at each far end. OUT fell from 22.6 fF to 13.1 fF and the coupling to 1.6 fF.
+
+### Delay-stage capacitors far from their columns
+C1 and C2 sat under the VSS rail, so the DA and DB columns ran down the whole cell to them. The
+capacitors now sit over the outer ends of the first NMOS row, below the delay stage. Metal4 takes the
+top plate to the foot of the column at the lower tap, and the bottom plate merges with the VSS column
+at the cell edge (capm.11 allows no unrelated metal3 within 1.34 um). The delay-stage devices, the
+output inverter and the keeper of each branch now stand side by side with their columns between them.
+DA fell from 16.6 fF to 13.1 fF, and the area from 2036 um^2 to 1614 um^2.
+
+### Bias column beside the preamp
+In the first pass of the new floorplan the PBIAS column stood 1.2 um from the PA column, and the
+PA to PBIAS coupling rose from 0.3 fF to 2.6 fF. PBIAS now has one column on each side, mirrored, 3.6 um
+from PA and PB, and the PA and PB tracks are parted by TAIL, VSS or VDD wherever both cross the centre.
+PA and PB end at 12.6 and 12.8 fF, against 12.1 fF in the old floorplan.
+
+### MIM top plate counted as wiring
+Of the 13.1 fF on DA, 4.6 fF belongs to the kit's MIM cell itself: extracted alone, the generated
+6.3 um by 6.3 um capacitor carries 4.0 fF from its top-plate metal4 to the bottom plate and 0.6 fF to
+the substrate, beside the device. No routing change removes it, so the delay stage must be sized for it.
+
+### Planted layout fault off its context
+The reordered PMOS row moved the lines that the planted fault patches, and `patch --dry-run` refused
+its hunk. The patch was made again against the new script, and the faults check catches it by LVS.
+
+### Comparator delay still outside its window
+With the new wiring the extracted comparator reads 11.18 and 14.12 ns at tt, 16.09 and 16.93 ns at
+ss_cold and 8.91 and 13.15 ns at ff_hot (rising and falling), against 11.55 and 14.57 ns, 16.55 and
+17.79 ns, and 9.19 and 13.58 ns before. The window is 6.4 to 12.7 ns, and the schematic already
+reads 12.07 ns at ss_cold, so the wiring that is left (DA 13 fF, PA 13 fF, LA 7 fF) cannot fit inside
+it. The delay stage must be recentred on the extracted cell. The row also stays open because
+signoff refuses it while gisod_drv has no layout, even with gisod_bias drawn.
