@@ -135,12 +135,12 @@ if {[info exists env(SHOW_ROWS)]} {
 # directions and their coupling counts twice.  A short jumper column at the
 # far end takes each of them into the other channel.
 set rail_vss 0.0
-set chan(C0) {PBIAS CASC TAIL PB PA}
+set chan(C0) {PBIAS CASC TAIL PA|PB}
 set chan(C1l) {PA VSS PB NC NB}
-set chan(C1u) {VSS SNA|SNB DA|DB OUT|OUTB LA|LB PB TAIL PA}
-set chan(C2l) {INP INM PA PB LA|LB NB DA|DB VSS OUT OUTB}
-set chan(C2u) {OUT OUTB DA|DB PBIAS LA|LB PB VDD PA}
-set chan(C3) {PA PB LA|LB DA|DB SPA|SPB OUT|OUTB PBIAS}
+set chan(C1u) {VSS SNA|SNB OUT|OUTB|DA|DB|LA|LB PB TAIL PA}
+set chan(C2l) {INP|LA|LB|OUTB INM|PA|PB|DA|DB NB VSS OUT}
+set chan(C2u) {OUT|DA|DB|LA|LB PBIAS OUTB VDD PB PA}
+set chan(C3) {PA|PB|LA|LB|DA|DB SPA|SPB OUT|OUTB PBIAS}
 
 set chan_y(C0) [expr {$rail_vss + 1.0}]
 set n1_bottom [expr {[channel_top C0] + 0.6}]
