@@ -1,5 +1,4 @@
-# Placement and wiring procedures shared by the hand-wired cells.  A cell script
-# sets top, the grid variables and its channels, then sources this file.
+# Placement and wiring procedures shared by the hand-wired cells
 
 # PAINT HELPERS
 proc grid {v} {

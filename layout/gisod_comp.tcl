@@ -114,6 +114,8 @@ set bank_p [list \
     [pmos M35 M33 {OUTB VDD} {OUT}] \
     [pmos M27 M23 {SPB VDD} {PBIAS}]]
 
+# With SHOW_ROWS set, the script prints the x of every terminal, from which
+# the columns below are picked, and stops
 if {[info exists env(SHOW_ROWS)]} {
     foreach {row spacing} [list $bank_n1 $gap $bank_n2 $gap $bank_p $pgap] {
         foreach dev [row_layout $row $spacing] {
