@@ -64,8 +64,10 @@ proc pmos {name base regions gates {generator sky130_fd_pr__pfet_01v8}} {
 
 # Strips: each input device split in two fingers, ABBA, with a dummy at each
 # end; the loads interleave diode and cross devices as D A A' B' B D.  The
-# pair's dummies stand on their own diffusion at minimum spacing, because one
-# that shared a PA end would be a device on PA and not a shorted dummy.
+# pair sits in the first row beside its tail devices, the NMOS loads in the
+# second.  The pair's dummies stand on their own diffusion at minimum spacing,
+# because one that shared a PA end would be a device on PA and not a shorted
+# dummy.
 lassign [size_of M1] pair_w pair_l pair_nf
 lassign [size_of M9] nload_w nload_l
 lassign [size_of M5] pload_w pload_l
@@ -74,8 +76,10 @@ set bank_n1 [list \
     [nmos M19a M19 {VSS PBIAS} {NB}] \
     [nmos M4a M4 {VSS CASC VSS CASC VSS} {NB NB NB NB}] \
     [nmos M3a M3 {CASC TAIL CASC TAIL CASC} {NC NC NC NC}] \
-    [list LOADN sky130_fd_pr__nfet_01v8 $nload_w $nload_l 6 \
-        {VSS VSS PA VSS PB VSS VSS} {VSS PA PB PA PB VSS}] \
+    [list DUMA sky130_fd_pr__nfet_01v8 $pair_w $pair_l 1 {VSS VSS} {VSS} 0.3] \
+    [list PAIR sky130_fd_pr__nfet_01v8 $pair_w $pair_l 4 \
+        {PA TAIL PB TAIL PA} {INP INM INM INP} 0.3] \
+    [list DUMB sky130_fd_pr__nfet_01v8 $pair_w $pair_l 1 {VSS VSS} {VSS}] \
     [nmos M3b M3 {CASC TAIL CASC TAIL CASC} {NC NC NC NC}] \
     [nmos M4b M4 {VSS CASC VSS CASC VSS} {NB NB NB NB}] \
     [nmos M19b M19 {PBIAS VSS} {NB}]]
@@ -87,10 +91,8 @@ set bank_n2 [list \
     [nmos M22 M22 {DA SNA} {LA}] \
     [nmos M15 M15 {VSS LA VSS} {NB NB}] \
     [nmos M14 M14 {LA VSS} {PA}] \
-    [list DUMA sky130_fd_pr__nfet_01v8 $pair_w $pair_l 1 {VSS VSS} {VSS} 0.3] \
-    [list PAIR sky130_fd_pr__nfet_01v8 $pair_w $pair_l 4 \
-        {PA TAIL PB TAIL PA} {INP INM INM INP} 0.3] \
-    [list DUMB sky130_fd_pr__nfet_01v8 $pair_w $pair_l 1 {VSS VSS} {VSS}] \
+    [list LOADN sky130_fd_pr__nfet_01v8 $nload_w $nload_l 6 \
+        {VSS VSS PA VSS PB VSS VSS} {VSS PA PB PA PB VSS}] \
     [nmos M17 M14 {VSS LB} {PB}] \
     [nmos M18 M15 {VSS LB VSS} {NB NB}] \
     [nmos M26 M22 {SNB DB} {LB}] \
@@ -137,17 +139,17 @@ if {[info exists env(SHOW_ROWS)]} {
 # directions and their coupling counts twice.  A short jumper column at the
 # far end takes each of them into the other channel.
 set rail_vss 0.0
-set chan(C0) {PBIAS CASC TAIL PA|PB}
-set chan(C1l) {PA VSS PB NC NB}
-set chan(C1u) {VSS SNA|SNB OUT|OUTB|DA|DB|LA|LB PB TAIL PA}
-set chan(C2l) {INP|LA|LB|OUTB INM|PA|PB|DA|DB NB VSS OUT}
+set chan(C0) {NB NC INM INP}
+set chan(C1l) {PBIAS CASC PB TAIL PA}
+set chan(C1u) {VSS SNA|SNB OUT|OUTB|DA|DB|LA|LB PA|PB}
+set chan(C2l) {LA|LB|OUTB PA|DA NB PB|DB VSS OUT}
 set chan(C2u) {OUT|DA|DB|LA|LB PBIAS OUTB VDD PB PA}
 set chan(C3) {PA|PB|LA|LB|DA|DB SPA|SPB OUT|OUTB PBIAS}
 
 set chan_y(C0) [expr {$rail_vss + 1.0}]
-set n1_bottom [expr {[channel_top C0] + 0.6}]
+set n1_bottom [expr {[channel_top C0] + 0.8}]
 set n1_top [expr {$n1_bottom + [max_w $bank_n1]}]
-set chan_y(C1l) [expr {$n1_top + 0.9}]
+set chan_y(C1l) [expr {$n1_top + 0.6}]
 set tap_y [expr {[channel_top C1l] + 0.65}]
 set chan_y(C1u) [expr {$tap_y + 0.65}]
 set n2_bottom [expr {[channel_top C1u] + 0.6}]
@@ -160,15 +162,19 @@ set chan_y(C3) [expr {$p_top + 0.6}]
 set rail_vdd [expr {[channel_top C3] + 1.0}]
 
 # The second NMOS row is too far from the rail for latch-up, so a substrate
-# tap runs between the lower channels and takes VSS from that row's own stubs
+# tap runs between the lower channels.  The VSS stubs of both NMOS rows end on
+# it, and the VSS columns join it to the rail.
 set rail(C0,VSS) $rail_vss
+set rail(C1l,VSS) $tap_y
 set rail(C3,VDD) $rail_vdd
 set stretch(C1u,VSS) $tap_y
 
 # PLACEMENT
-# NMOS rows are top-aligned with gates contacted north; the PMOS row is
-# bottom-aligned with gates contacted south
-place_row $bank_n1 $gap n $n1_top C0 C1l
+# The first NMOS row and the PMOS row are bottom-aligned with gates contacted
+# south, and the second NMOS row is top-aligned with gates contacted north.  So
+# the pair drains face the loads across the tap, and PA and PB need no track
+# below the first row.
+place_row $bank_n1 $gap s $n1_bottom C1l C0
 place_row $bank_n2 $gap n $n2_top C1u C2l
 place_row $bank_p $pgap s $p_bottom C3 C2u
 wire_devices
@@ -179,22 +185,21 @@ wire_devices
 # drivers.
 set columns {
     OUTB  -13.4 {C2l C2u}
-    OUT   -12.3 {C1u C2l C3}
-    DA    -10.0 {C1u C2l C2u C3}
+    OUT   -11.5 {C1u C2l C3}
+    DA    -9.9  {C1u C2l C2u C3}
     LA    -7.8  {C1u C2l C2u C3}
-    PBIAS -5.5  {C0 C2u C3}
-    NB    -4.4  {C1l C2l}
-    PA    -1.9  {C0 C1l C1u C2l C2u C3}
-    TAIL  0.0   {C0 C1u}
-    PB    1.9   {C0 C1l C1u C2l C2u C3}
+    PBIAS -5.5  {C1l C2u C3}
+    NB    -4.4  {C0 C2l}
+    PA    -1.9  {C1l C1u C2l C2u C3}
+    PB    1.9   {C1l C1u C2l C2u C3}
     VDD   4.4   {C2u}
-    PBIAS 5.5   {C0 C2u C3}
+    PBIAS 5.5   {C1l C2u C3}
     LB    7.8   {C1u C2l C2u C3}
-    DB    10.0  {C1u C2l C2u C3}
-    OUTB  12.3  {C1u C2u C3}
+    DB    9.9   {C1u C2l C2u C3}
+    OUTB  11.5  {C1u C2u C3}
     OUT   13.4  {C2l C2u}
-    VSS   -19.8 {C1l C1u C2l}
-    VSS   19.8  {C1l C1u C2l}
+    VSS   -19.8 {C1u C2l}
+    VSS   19.8  {C1u C2l}
 }
 
 # MIM CAPACITORS
@@ -208,7 +213,7 @@ foreach {name net sign} {C1 DA -1 C2 DB 1} {
     place_cap $name $cap_w $cap_l $x $cap_y
     set cap_top [expr {$cap_y + $cap_l / 2.0}]
 
-    set col_x [expr {$sign * 10.0}]
+    set col_x [expr {$sign * 9.9}]
     set via_y [expr {max($tap_y, $cap_top + $cap_edge)}]
     rect m4 [expr {$x - 0.3}] [expr {$cap_top - 1.0}] [expr {$x + 0.3}] [expr {$via_y + 0.3}]
     rect m4 [expr {min($x, $col_x) - 0.3}] [expr {$via_y - 0.3}] [expr {max($x, $col_x) + 0.3}] [expr {$via_y + 0.3}]
@@ -222,6 +227,7 @@ foreach {name net sign} {C1 DA -1 C2 DB 1} {
 foreach {net x channels} $columns {
     if {$net eq "VSS"} {
         rail_stack $x $rail_vss
+        rail_stack $x $tap_y
         column $net $x $channels $rail_vss
     } elseif {$net eq "VDD"} {
         rail_stack $x $rail_vdd
@@ -243,12 +249,12 @@ tap psd psc $tap_y 0.17
 
 # PORTS
 ports [list \
-    INP m2 0.0 [track_y C2l INP] \
-    INM m2 0.0 [track_y C2l INM] \
-    OUT m2 -11.1 [track_y C3 OUT] \
-    OUTB m2 11.1 [track_y C3 OUTB] \
-    NB m2 -6.5 [track_y C1l NB] \
-    NC m2 -5.0 [track_y C1l NC] \
+    INP m2 0.0 [track_y C0 INP] \
+    INM m2 0.0 [track_y C0 INM] \
+    OUT m2 -11.0 [track_y C3 OUT] \
+    OUTB m2 11.0 [track_y C3 OUTB] \
+    NB m2 -6.5 [track_y C0 NB] \
+    NC m2 -5.63 [track_y C0 NC] \
     VDD m1 0.0 $rail_vdd \
     VSS m1 0.0 $rail_vss]
 
