@@ -117,8 +117,8 @@ tracks were neighbours across the whole cell, because branch B's keeper takes it
 branch A's from OUTB. They coupled by 8.8 fF, which counts twice because the two switch in opposite
 directions. OUT now crosses only in C2l and OUTB only in C2u, three tracks apart, with a short jumper
 column at each far end. OUT fell from 22.6 fF to 13.1 fF and the coupling to 1.6 fF.
-Tracks whose spans do not meet now share a slot, which took 8 um off the cell height and left OUT at
-12.4 fF and the coupling at 0.7 fF.
+Tracks whose spans do not meet now share a slot, which took 8 um off the cell height. OUT ends at
+11.9 fF and the coupling at 0.5 fF.
 
 ### Delay-stage capacitors far from their columns
 C1 and C2 sat under the VSS rail, so the DA and DB columns ran down the whole cell to them. The
@@ -126,19 +126,21 @@ capacitors now sit over the outer ends of the first NMOS row, below the delay st
 top plate to the foot of the column at the lower tap, and the bottom plate merges with the VSS column
 at the cell edge (capm.11 allows no unrelated metal3 within 1.34 um). The delay-stage devices, the
 output inverter and the keeper of each branch now stand side by side with their columns between them.
-DA fell from 16.6 fF to 13.1 fF, and to 11.7 fF once the channels were packed. The area fell from
-2036 um^2 to 1344 um^2.
+DA fell from 16.6 fF to 13.1 fF, and to 11.6 fF once the channels were packed. The area fell from
+2036 um^2 to 1319 um^2.
 
 ### Bias column beside the preamp
 In the first pass of the new floorplan the PBIAS column stood 1.2 um from the PA column, and the
 PA to PBIAS coupling rose from 0.3 fF to 2.6 fF. PBIAS now has one column on each side, mirrored,
 3.6 um from PA and PB, and in the lower channels the PA and PB tracks are parted by TAIL or VSS.
-PA and PB end at 12.2 and 12.0 fF, against 12.1 fF in the old floorplan. PA stays high because its
-column must join the NMOS loads in the bottom row, the pair in the middle row and the PMOS loads in
-the top row.
+PA and PB still read 12.2 and 12.0 fF, because the PA column joined the NMOS loads in the bottom
+row, the pair in the middle row and the PMOS loads in the top row. The pair now sits in the bottom
+row beside its tail devices, with its gates contacted south, and the NMOS loads sit in the middle row.
+The pair drains face the loads across the tap, PA and PB need no track below the bottom row, and TAIL
+needs no column. PA and PB end at 11.8 and 11.3 fF, against 12.1 fF in the old floorplan.
 
 ### MIM top plate counted as wiring
-Of the 11.7 fF on DA, 4.6 fF belongs to the kit's MIM cell itself: extracted alone, the generated
+Of the 11.6 fF on DA, 4.6 fF belongs to the kit's MIM cell itself: extracted alone, the generated
 6.3 um by 6.3 um capacitor carries 4.0 fF from its top-plate metal4 to the bottom plate and 0.6 fF to
 the substrate, beside the device. No routing change removes it, so the delay stage must be sized for it.
 
@@ -147,11 +149,11 @@ The reordered PMOS row moved the lines that the planted fault patches, and `patc
 its hunk. The patch was made again against the new script, and the faults check catches it by LVS.
 
 ### Comparator delay still outside its window
-With the new wiring the extracted comparator reads 10.99 and 14.05 ns at tt, 15.83 and 16.65 ns at
-ss_cold and 8.74 and 13.11 ns at ff_hot (rising and falling), against 11.55 and 14.57 ns, 16.55 and
+With the new wiring the extracted comparator reads 10.91 and 13.97 ns at tt, 15.73 and 16.55 ns at
+ss_cold and 8.69 and 13.05 ns at ff_hot (rising and falling), against 11.55 and 14.57 ns, 16.55 and
 17.79 ns, and 9.19 and 13.58 ns before. The window is 6.4 to 12.7 ns, and the schematic already
-reads 12.07 ns at ss_cold, so the wiring that is left (DA 11.7 fF, PA 12.2 fF, LA 6.9 fF) cannot fit
-inside it. The falling edge gained 0.5 ns for 4.9 fF less on DA, as the 7.5 uA charge predicts.
+reads 12.07 ns at ss_cold, so the wiring that is left (DA 11.6 fF, PA 11.8 fF, LA 6.5 fF) cannot fit
+inside it. The falling edge gained 0.6 ns for 5 fF less on DA, as the 7.5 uA charge predicts.
 About 3 ns of the gap to the schematic is common to both edges, which points at the preamp node PA
 and at LA rather than at the delay stage. The delay stage must be recentred on the extracted cell.
 The row also stays open because signoff refuses it while gisod_drv has no layout, even with
