@@ -104,7 +104,8 @@ so its 17 fF of wiring adds about 2 ns to the falling edge alone.
 The bias cell and the second comparator floorplan share their placement and wiring procedures. The
 figures below are per-net wiring from `signoff extract signoff/core.toml gisod_comp` and delays from
 `signoff sim signoff/core.toml comparator --corner tt,ss_cold,ff_hot -j 2` on the extracted comparator
-and bias, with the driver on its schematic.
+and bias, with the driver on its schematic. The final delays are those of `signoff run
+signoff/core.toml -j 2`.
 
 ### Port labels moved onto vias
 The first bias cell put its IREF, NB and NC labels on the metal2 track where a metal3 column lands.
@@ -132,7 +133,7 @@ DA fell from 16.6 fF to 13.1 fF, and to 11.6 fF once the channels were packed. T
 ### Bias column beside the preamp
 In the first pass of the new floorplan the PBIAS column stood 1.2 um from the PA column, and the
 PA to PBIAS coupling rose from 0.3 fF to 2.6 fF. PBIAS now has one column on each side, mirrored,
-3.6 um from PA and PB, and in the lower channels the PA and PB tracks are parted by TAIL or VSS.
+3.6 um from PA and PB, and wherever the PA and PB tracks overlap they are parted by TAIL or NB.
 PA and PB still read 12.2 and 12.0 fF, because the PA column joined the NMOS loads in the bottom
 row, the pair in the middle row and the PMOS loads in the top row. The pair now sits in the bottom
 row beside its tail devices, with its gates contacted south, and the NMOS loads sit in the middle row.
