@@ -89,3 +89,107 @@ start-up periods at ss_cold stay at 1.66 MHz or more.
 Widening the delay stage's discharge devices (M22 and M26 from 0.5 to 2 um) to cut the ss_cold part
 further was tried on the comparator bench and dropped. It loaded LA and LB, and the falling delay at
 ff_hot grew from 5.2 to 6.2 ns.
+
+## Comparator layout
+
+The following entries were met while the comparator was drawn and extracted. DRC and LVS come from
+`signoff extract signoff/core.toml gisod_comp` and `signoff run signoff/core.toml --only drc,lvs,pex`,
+and the delays from `signoff sim signoff/core.toml comparator` on the extracted cell.
+
+### Gate contacts off their stubs
+The kit's MOS generator centres the outline of a device, not its diffusion. With the gate contacted on
+one side only, every device sat 0.14 to 0.18 um off the place we had computed, and 628 metal1 spacing
+and minimum-area errors appeared where the gate stubs stopped short of their pads. The script now finds
+the diffusion and poly contacts in each generated cell and places the cell by them.
+
+### Generated cells drawn twice
+A rerun loaded the device cells left by the previous run and drew into them again, which stacked two
+copies of some devices and gave poly and contact spacing errors. The script now deletes its old cells
+before it draws.
+
+### Top-cell paint over subcell metal
+Straps of metal3 and metal4 that partly overlapped the MIM cell were refused by Magic ("this layer can't
+abut or partially overlap between subcells"). Each generated cell is now flattened into the top cell
+as it is placed.
+
+### MIM spacing, track notches and latch-up
+The via3 that takes the top plate up sat 0.65 um above the capacitor, against 1.34 um for unrelated
+metal3 (capm.11), so the capacitors moved down. Metal2 tracks 0.2 um wide left notches under the
+0.28 um via2 pads (met2.2), so the tracks are now 0.28 um wide. The second NMOS row was more than 15 um
+from the substrate tap at the VSS rail (LU.2), so a second tap runs between the two lower channels and
+takes VSS from that row's own stubs.
+
+### Pair dummies counted as devices
+Dummies that shared a PA end of the input pair had their drain and source both on PA and their gate on
+VSS. LVS counted them as an extra nfet on PA (22 in the layout against 21), because only a device with
+every terminal on one net is dropped. The pair's dummies now stand on their own diffusion at 0.3 um,
+with every terminal on VSS.
+
+### Extracted delay far above the schematic
+The first extraction read 12.3 and 15.3 ns at tt (rising and falling), against 8.05 and 9.43 ns on
+the schematic, with 236 fF of wiring in all and 18 fF on PA, 15 fF on DA and 10 fF on LA. Shared
+tracks for each branch-A net and its branch-B mirror and the sensitive tracks moved next to their rows
+cut the cell height by 5 um and PA to 12 fF, which gave 11.6 and 14.6 ns. That still breaks the
+comparator's window of 6.4 to 12.7 ns, so the row stands open. The delay stage charges DA at 7.5 uA,
+so its 17 fF of wiring adds about 2 ns to the falling edge alone.
+
+## Bias layout and comparator wiring
+
+The bias cell and the second comparator floorplan share their placement and wiring procedures. The
+figures below are per-net wiring from `signoff extract signoff/core.toml gisod_comp` and delays from
+`signoff sim signoff/core.toml comparator --corner tt,ss_cold,ff_hot -j 2` on the extracted comparator
+and bias, with the driver on its schematic. The final delays are those of `signoff run
+signoff/core.toml -j 2`.
+
+### Port labels moved onto vias
+The first bias cell put its IREF, NB and NC labels on the metal2 track where a metal3 column lands.
+Magic moved them to via2 ("Moving label from metal2 to via2"). The labels now sit on the bare track
+between a column and the nearest stub.
+
+### OUT and OUTB coupled along four channels
+Each output ran a track in all four channels of the upper rows, and in each channel the OUT and OUTB
+tracks were neighbours across the whole cell, because branch B's keeper takes its gate from OUT and
+branch A's from OUTB. They coupled by 8.8 fF, which counts twice because the two switch in opposite
+directions. OUT now crosses only in C2l and OUTB only in C2u, three tracks apart, with a short jumper
+column at each far end. OUT fell from 22.6 fF to 13.1 fF and the coupling to 1.6 fF.
+Tracks whose spans do not meet now share a slot, which took 8 um off the cell height. OUT ends at
+11.9 fF and the coupling at 0.5 fF.
+
+### Delay-stage capacitors far from their columns
+C1 and C2 sat under the VSS rail, so the DA and DB columns ran down the whole cell to them. The
+capacitors now sit over the outer ends of the first NMOS row, below the delay stage. Metal4 takes the
+top plate to the foot of the column at the lower tap, and the bottom plate merges with the VSS column
+at the cell edge (capm.11 allows no unrelated metal3 within 1.34 um). The delay-stage devices, the
+output inverter and the keeper of each branch now stand side by side with their columns between them.
+DA fell from 16.6 fF to 13.1 fF, and to 11.6 fF once the channels were packed. The area fell from
+2036 um^2 to 1319 um^2.
+
+### Bias column beside the preamp
+In the first pass of the new floorplan the PBIAS column stood 1.2 um from the PA column, and the
+PA to PBIAS coupling rose from 0.3 fF to 2.6 fF. PBIAS now has one column on each side, mirrored,
+3.6 um from PA and PB, and wherever the PA and PB tracks overlap they are parted by TAIL or NB.
+PA and PB still read 12.2 and 12.0 fF, because the PA column joined the NMOS loads in the bottom
+row, the pair in the middle row and the PMOS loads in the top row. The pair now sits in the bottom
+row beside its tail devices, with its gates contacted south, and the NMOS loads sit in the middle row.
+The pair drains face the loads across the tap, PA and PB need no track below the bottom row, and TAIL
+needs no column. PA and PB end at 11.8 and 11.3 fF, against 12.1 fF in the old floorplan.
+
+### MIM top plate counted as wiring
+Of the 11.6 fF on DA, 4.6 fF belongs to the kit's MIM cell itself: extracted alone, the generated
+6.3 um by 6.3 um capacitor carries 4.0 fF from its top-plate metal4 to the bottom plate and 0.6 fF to
+the substrate, beside the device. No routing change removes it, so the delay stage must be sized for it.
+
+### Planted layout fault off its context
+The reordered PMOS row moved the lines that the planted fault patches, and `patch --dry-run` refused
+its hunk. The patch was made again against the new script, and the faults check catches it by LVS.
+
+### Comparator delay still outside its window
+With the new wiring the extracted comparator reads 10.91 and 13.97 ns at tt, 15.73 and 16.55 ns at
+ss_cold and 8.69 and 13.05 ns at ff_hot (rising and falling), against 11.55 and 14.57 ns, 16.55 and
+17.79 ns, and 9.19 and 13.58 ns before. The window is 6.4 to 12.7 ns, and the schematic already
+reads 12.07 ns at ss_cold, so the wiring that is left (DA 11.6 fF, PA 11.8 fF, LA 6.5 fF) cannot fit
+inside it. The falling edge gained 0.6 ns for 5 fF less on DA, as the 7.5 uA charge predicts.
+About 3 ns of the gap to the schematic is common to both edges, which points at the preamp node PA
+and at LA rather than at the delay stage. The delay stage must be recentred on the extracted cell.
+The row also stays open because signoff refuses it while gisod_drv has no layout, even with
+gisod_bias drawn.
