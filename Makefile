@@ -30,9 +30,10 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@! grep -q "^Error\|Error parsing" build/layout/$*.log || (grep "Error" build/layout/$*.log; false)
 	@test -s $@
 
-layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds
+layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds build/layout/gisod_drv.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_comp.gds doc/gisod_comp_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_bias.gds doc/gisod_bias_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/gisod_drv.gds doc/gisod_drv_layout.png
 
 python:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest

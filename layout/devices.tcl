@@ -67,6 +67,10 @@ proc place {name generator w l nf x y gate_side regions gates} {
     box values -50um -50um 50um 50um
     select area ndiffc
     select area pdiffc
+    if {[string match *g5v0d10v5 $generator]} {
+        select area mvndiffc
+        select area mvpdiffc
+    }
     set diff_box [select bbox]
     select clear
     select area polycont
