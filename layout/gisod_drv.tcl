@@ -408,8 +408,41 @@ proc pack {channel} {
     }
 
     set slots {}
-    foreach group [list [share $channel $below] [lmap n $sorted {list $n}] [share $channel $above]] {
+    foreach group [list [share $channel $below] [share_above $channel $sorted $after] [share $channel $above]] {
         foreach slot $group {lappend slots $slot}
+    }
+    return $slots
+}
+
+# Nets in an order where each follows those that must lie under it; each
+# takes the lowest free track above all of theirs
+proc share_above {channel nets after} {
+    global span
+    set slots {}
+    set ranges {}
+    foreach net $nets {
+        set floor 0
+        foreach pre [dict get $after $net] {
+            set floor [expr {max($floor, $slot_of($pre) + 1)}]
+        }
+        lassign $span($channel,$net) lo hi
+        for {set i $floor} {$i < 100} {incr i} {
+            if {$i >= [llength $slots]} {
+                lappend slots {}
+                lappend ranges {}
+            }
+            set fits 1
+            foreach range [lindex $ranges $i] {
+                lassign $range a b
+                if {$lo < $b + 1.0 && $a < $hi + 1.0} {set fits 0}
+            }
+            if {$fits} {
+                lset slots $i [concat [lindex $slots $i] $net]
+                lset ranges $i [concat [lindex $ranges $i] [list [list $lo $hi]]]
+                set slot_of($net) $i
+                break
+            }
+        }
     }
     return $slots
 }
