@@ -193,3 +193,47 @@ About 3 ns of the gap to the schematic is common to both edges, which points at 
 and at LA rather than at the delay stage. The delay stage must be recentred on the extracted cell.
 The row also stays open because signoff refuses it while gisod_drv has no layout, even with
 gisod_bias drawn.
+
+## Driver layout
+
+The driver is drawn as two strips mirrored about the VDDH rail: the low-side path in the lower strip
+and the high-side path in the upper one, with branch A of the level shifter under branch B. The
+dead-time devices sit against the gate channel between their rows, on short local channels with their
+own taps, and C1 and C2 lie under them. DRC and LVS come from `signoff run signoff/core.toml --only
+drc,lvs,pex`, wiring from its extracted netlist, and the non-overlap from `signoff sim
+signoff/core.toml driver_core --corner tt -j 2` (extracted unless marked schematic).
+
+### MIM plates swapped
+The kit's MIM cell has its top plate on the left and, on the right, a via strip that takes the bottom
+plate up to metal4. The first cut dropped the DN and DP straps onto that strip, so LVS found DN and DP
+on the bottom plates and both top plates floating. The script now finds the top plate by the
+capacitor layer of the generated cell and drops the strap onto it.
+
+### Local tap short of a stub
+The local n-tap of the DP ramp ended 0.1 um short of the VDDH stub of M17, which gave one metal1
+spacing error (met1.2 at 40.45, 47.6 um). Each local tap now spans the dead-time devices of its own
+row and stays clear of M49 and M50.
+
+### Ramp wiring and unequal edges
+The first cut carried 7.6 fF on DN and 7.0 fF on DP, and read a non-overlap of 4.92 ns on the rising
+SW edge and 4.17 ns on the falling one at tt, against 3.31 and 3.20 ns on the schematic. Each gate
+channel held one track for every net with stubs from both rows, so the DN and DP columns crossed
+six tracks more than they needed to. Those nets now share tracks wherever their spans allow, which
+took the cell from 5637 to 5107 um^2, DN to 6.98 fF and DP to 6.40 fF, and the edges to 4.81 and
+4.12 ns.
+
+Folding M52 and M15 into one interdigitated strip shortened the DN column by 2 um, but it put the PD
+mirror gate beside DN (1.6 fF against 0.8 fF) and the rising edge grew to 5.26 ns, so it was dropped.
+The ramp current follows PD, so DN must keep clear of it.
+
+The two edges still differ by 0.69 ns at tt, against 0.3 ns. The ramps themselves are alike (DN and
+DP differ by 0.6 fF), and we have not yet found which part of the rising path adds the rest. The
+high-side buffer carries more wiring than the low-side one (HT3 40 fF against 24 fF on LT3, with
+9.5 fF from HT3 to GP), and SGN and SGP run side by side between the strips (3.1 fF). The match is
+left open.
+
+### Comparator delay on the drawn driver
+With the driver drawn, signoff runs the comparator row on the extracted comparator, bias and driver.
+`signoff run signoff/core.toml -j 2` reads 8.54 and 9.36 ns at tt, 12.04 and 12.47 ns at ss_cold
+and 6.65 and 8.59 ns at ff_hot (rising and falling), inside 6.4 to 12.7 ns, so the row is no longer
+pending. The margin at ss_cold is 0.23 ns.
