@@ -1,0 +1,24 @@
+GISOD op-amp input offset: the op-amp closed as a follower by its own RST switches, one mismatch sample
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+vddh vddh 0 {vddh}
+vcm vcm 0 0.9
+iref vdd iref 10u
+xbias iref nb nc vdd 0 gisod_bias
+xxref vddh vcm xref 0 gisod_xref
+
+* DEVICE UNDER TEST
+* RST high closes the transmission gate from OUT to INM, so OUT follows INP at XREF and
+* OUT - INP is the offset referred to the input (the loop gain is over 70 dB).
+xop xref inm out rst nb nc vdda 0 gisod_opamp
+vrst rst 0 {vdd}
+
+.control
+op
+let offset_mv = 1000*(v(out) - v(xref))
+let xref_v = v(xref)
+print offset_mv xref_v
+.endc
+.end
