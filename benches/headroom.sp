@@ -17,7 +17,12 @@ xdac dac in gisod_dac
 * SWITCHED NODE
 * A proportional servo stands in for the switching loop, so the integrator settles
 * at its running level during the transient even if the operating point is off.
-esw sw 0 value={vddh/2 + 2*(v(y) - v(xref))}
+* On its own it leaves Y a few millivolts off XREF (the SW level that the divider needs,
+* less VDDH/2, over the servo's gain), and that is enough to steer the comparator's pair.
+* vcorr takes out that error from a first operating point, so Y rests on XREF, where the
+* comparator trips in the running loop.
+vcorr corr 0 0
+esw sw 0 value={vddh/2 + 2*(v(y) - v(xref)) + v(corr)}
 
 * INTEGRATOR
 xfb sw in x y 0 gisod_fbdiv
@@ -28,7 +33,13 @@ vrst rst 0 0
 xcomp y xref cout coutb nb nc vdd 0 gisod_comp
 
 .control
-save y i(vdda)
+op
+let corr_v = v(corr) + 2*(v(y) - v(xref))
+alter vcorr dc = corr_v
+op
+let corr_v = v(corr) + 2*(v(y) - v(xref))
+alter vcorr dc = corr_v
+save y xref i(vdda)
 + @m.xop.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xop.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xop.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xop.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xop.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xop.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -79,6 +90,7 @@ let margin = @m.xcomp.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcomp.xm8.msky1
 let margins[13] = margin[last]
 let sat_margin_mv = 1000*vecmin(margins)
 let opamp_idd_ua = -1e6*i(vdda)[last]
-print sat_margin_mv opamp_idd_ua
+let y_off_mv = 1000*(y[last] - xref[last])
+print sat_margin_mv opamp_idd_ua y_off_mv
 .endc
 .end

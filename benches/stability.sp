@@ -19,7 +19,10 @@ xdac dac in gisod_dac
 * stays linear, and its 1e6 s filter makes it inert at every AC frequency.
 rsv out ysv 1meg
 csv ysv 0 1
-esw sw 0 value={vddh/2 + 2*(v(ysv) - v(xref))}
+* vcorr takes out the few millivolts by which the servo alone leaves Y off XREF, so the
+* comparator's pair is balanced as where it trips in the running loop.
+vcorr corr 0 0
+esw sw 0 value={vddh/2 + 2*(v(ysv) - v(xref)) + v(corr)}
 
 * DEVICE UNDER TEST
 xfb sw in x y 0 gisod_fbdiv
@@ -36,16 +39,26 @@ vinj out y dc 0 ac 0
 iinj 0 y dc 0 ac 0
 
 .control
+op
+let corr_v = v(corr) + 2*(v(y) - v(xref))
+alter vcorr dc = corr_v
+op
+let corr_v = v(corr) + 2*(v(y) - v(xref))
+alter vcorr dc = corr_v
+op
+let y_off_mv = 1000*(v(y) - v(xref))
+print y_off_mv
 alter @vinj[acmag] = 1
 ac dec 40 1 10g
 let va = v(out)
 let vb = v(y)
 let aol = v(out)/(v(xref) - v(x))
+set acv = $curplot
 meas ac dc_gain_db find vdb(aol) at=10
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1 10g
-let tv = -ac1.va/ac1.vb
+let tv = -{$acv}.va/{$acv}.vb
 let ti = -i(vinj)/(i(vinj) + 1)
 let tloop = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tloop)
