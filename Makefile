@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff clean
+.PHONY: all netlists python test run signoff offset-record clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ run: netlists python
 
 signoff: netlists python
 	signoff run signoff/gisod.toml
+
+# 200 mismatch samples of the op-amp and divider benches at each corner, into doc/offset_record.md
+offset-record: netlists
+	$(PYTHON) tools/offset_record.py
 
 clean:
 	rm -rf build

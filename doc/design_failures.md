@@ -55,3 +55,54 @@ drives, so a junction diode conducts on a node that only a long-channel device h
 proved that this is the cause. Trapezoidal integration runs the 60 us tone and both start-up orders
 at tt without a halt, so the configuration now uses method = trap.
 
+
+## Op-amp offset of 1.7 mV sigma
+The first cut's op-amp, closed as a follower by its RST switches (opamp bench, tt, schematic, 20
+samples), read a mean and 3 sigma of 5.49 mV against the 4.5 mV of the opamp_offset row, with sigma
+1.71 mV. Runs with one side made very large showed the pair (16 um2) giving 1.30 mV and its lvt loads
+(9 um2 at 0.31 of the pair's gm) 1.10 mV. The pair is now 48 um2 and the loads are 24 um2, degenerated
+by 8.1 kohm so their effective gm is 0.18 of the pair's. The row reads 2.9 to 3.1 mV at the three
+corners, with sigma 0.91 to 0.94 mV (0.80 to 0.84 mV over 100 samples).
+
+## Plain long loads had no headroom
+A gm ratio under a fifth from plain loads needs about 0.5 V of overdrive, which takes the pair's drain
+margin at ss_cold (VDD 1.62 V, XREF raised by VDDH 5.5 V) from 134 mV to near zero. Wide loads near
+weak inversion with source resistors reach the same ratio for less drop, because the resistor carries
+the effective overdrive and the device keeps only its own small Vsg above threshold.
+
+## Systematic offset that moved with the corner
+With degenerated loads and the second stage left plain, the follower read -0.35, +0.27 and -0.89 mV at
+tt, ss_cold and ff_hot before any mismatch, because the resistor drop and the second stage's Vsg do not
+follow each other over the resistor corner and temperature. The second stage is now six copies of a load
+(W 144, L 1) over six of the same resistors in parallel, and the systematic part stays within 0.16 mV.
+
+## Larger pair and loads took the phase margin
+The 48 um2 pair alone took the stability bench's phase margin from 83 to 64 degrees at tt. Its gate
+capacitance at X reaches the op-amp's output through Cint, which lowers the output pole, and the
+degenerated mirror's pole fell from about 100 MHz to about 50 MHz. The tail now carries 40 uA, the
+second stage 120 uA, Cc is 0.98 pF (22 by 22 um) and the nulling resistor 6.7 kohm (28 um). The bench
+reads 63 to 70 degrees and 66 to 90 MHz at the three corners.
+
+## Subcircuit copies made with m
+Four degeneration resistors written as one instance with m = 4 kept the value of one resistor in
+ngspice, so the second stage drew its current through four times the intended resistance and the
+follower sat 320 mV off. Parallel and series units are separate instances.
+
+## Bench servo that left Y off XREF
+The stability and headroom benches hold SW with a proportional servo of gain 2, which leaves Y
+(SW - VDDH/2) / 2 off XREF, 5 to 13 mV depending on the divider's ratio and XREF. The comparator's
+pair is steered by that much, so after the divider change the headroom bench read 41 mV of margin on
+the comparator's M2 at ss_cold (a sweep of Y showed that margin going below zero 20 mV from balance),
+and the stability bench's unity-gain frequency moved from 84 to 72 MHz. Both benches now take the
+servo's error out with a source set from a first operating point, so Y rests on XREF, where the
+comparator trips in the running loop, to within microvolts. With the comparator balanced its input
+loads Y more, and the first cut's op-amp reads 67, 90 and 61 MHz with 74, 82 and 63 degrees there.
+
+An integrating servo with a DC gain of 1e6 was tried first. Its operating point at ff_hot settled
+with SW at -1564 V, so it was replaced by the two-step correction.
+
+## Divider ratio at 0.21 percent
+The divider bench (DC, 200 samples) read a sigma of 0.208% for Rf/Rin with 46 and 9 units of
+res_high_po_1p41 (1.41 by 12.72 um), against the 0.2% budget. The units are now res_high_po_2p85
+(2.85 by 18.36 um, 2.24 kohm), 33 on each side of P and 13 for Rin, and the ratio reads 0.10%. Rf,
+the 400 ns pole and Cint keep their values.
