@@ -185,13 +185,19 @@ def design_run(root):
     path = root / "build" / "signoff" / "gisod.sim.offset" / "spec" / "values.csv"
     if not path.is_file():
         return []
-    lines = ["", f"The last design run of the offset bench ({path.relative_to(root)}, not a sign-off) reads:",
-             "", "| where | value (mV) |", "|---|---|"]
+    found = {}
     with path.open(newline="") as handle:
         for line in csv.DictReader(handle):
             if line["row"] == "offset":
-                lines.append(f"| {line['where']} | {float(line['value']):.2f} |")
-    return lines
+                found.setdefault(line["where"], []).append(float(line["value"]))
+    lines = ["", f"The last design run of the offset bench ({path.relative_to(root)}, `signoff sim`, "
+             "not a sign-off) reads:", "",
+             "| where | mean - 3 sigma (mV) | mean + 3 sigma (mV) | mean (mV) | sigma (mV) |",
+             "|---|---|---|---|---|"]
+    for where, values in found.items():
+        low, high = min(values), max(values)
+        lines.append(f"| {where} | {low:.2f} | {high:.2f} | {(low + high) / 2:.2f} | {(high - low) / 6:.2f} |")
+    return lines if found else []
 
 
 def write_record(root, record, samples, path):
