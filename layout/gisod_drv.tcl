@@ -55,8 +55,8 @@ set size(M57) {1    0.5  1}
 set size(M58) {0.42 0.5  1}
 set size(M59) {2    0.5  1}
 set size(M60) {1    0.5  1}
-set c1_size 3                   ;# DN ramp capacitor
-set c2_size 2.8                 ;# DP ramp capacitor
+set c1_size 2.3                 ;# DN ramp capacitor
+set c2_size 2.5                 ;# DP ramp capacitor
 
 # GRID
 set gap 1.0             ;# diffusion to diffusion between devices
