@@ -21,8 +21,8 @@ set size(M29) {3    0.15 1}
 set size(M30) {1.5  0.15 1}
 set size(M33) {0.42 0.5  1}
 set size(M34) {0.42 0.5  1}
-set cap_w 4
-set cap_l 4
+set cap_w 2
+set cap_l 2
 
 # GRID
 set gap 0.8             ;# diffusion to diffusion between devices

@@ -78,7 +78,7 @@ T {20 uA discharge} 1510 -100 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 -110 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 1340 -320 0 0 {name=l33 lab=PBIAS}
 C {devices/lab_pin.sym} 1340 -110 0 0 {name=l34 lab=NB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 T {4 x 4 um, about 40 fF, sets about 1.4 ns at tt} 1520 -160 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 -300 0 0 {name=M29 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives the level shifter} 1590 -350 0 0 0.16 0.16 {}
@@ -115,7 +115,7 @@ T {20 uA discharge} 1510 800 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 790 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1340 580 0 0 {name=l50 lab=PBIAS}
 C {devices/lab_pin.sym} 1340 790 0 0 {name=l51 lab=NB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 T {4 x 4 um, about 40 fF, sets about 1.4 ns at tt} 1520 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 600 0 0 {name=M31 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives the level shifter} 1590 550 0 0 0.16 0.16 {}
