@@ -2,21 +2,21 @@
 
 # SIZES
 # Total width, length and fingers of each device, as in the schematic
-set size(M1)  {4    0.5  2}
-set size(M2)  {4    0.5  2}
-set size(M3)  {32   0.5  8}
-set size(M4)  {32   1    8}
-set size(M5)  {0.84 0.5  1}
-set size(M9)  {0.42 0.5  1}
-set size(M13) {0.84 0.5  1}
-set size(M14) {0.42 0.5  1}
-set size(M15) {8    1    2}
+set size(M1)  {8    0.5  2}
+set size(M2)  {8    0.5  2}
+set size(M3)  {64   0.5  8}
+set size(M4)  {64   1    8}
+set size(M5)  {1.68 0.5  1}
+set size(M9)  {0.84 0.5  1}
+set size(M13) {1.68 0.5  1}
+set size(M14) {0.84 0.5  1}
+set size(M15) {16   1    2}
 set size(M19) {8    1    2}
-set size(M20) {4    1    2}
+set size(M20) {1.5  1    2}
 set size(M21) {1    0.15 1}
 set size(M22) {0.5  0.15 1}
 set size(M23) {3    1    1}
-set size(M24) {16   1    4}
+set size(M24) {48   1    4}
 set size(M29) {3    0.15 1}
 set size(M30) {1.5  0.15 1}
 set size(M33) {0.42 0.5  1}

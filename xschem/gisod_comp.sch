@@ -14,72 +14,72 @@ C {devices/iopin.sym} -100 -400 0 0 {name=p7 lab=VDD sim_pinnumber=7}
 C {devices/iopin.sym} -100 300 0 0 {name=p8 lab=VSS sim_pinnumber=8}
 T {PREAMP WITH POSITIVE-FEEDBACK LOADS} -100 -520 0 0 0.4 0.4 {}
 T {The second positive-feedback pair (M9 to M12) sets the output common mode, as in the final comparator of Design of a Switching xDSL Line Driver, section 4.3.2.} -100 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M5 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M5 W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {diode, equal to cross} 280 -360 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l9 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -300 0 0 {name=M6 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -300 0 0 {name=M6 W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cross, equal to diode} 40 -360 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 200 -300 0 1 {name=l10 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 1 {name=M7 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 1 {name=M7 W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {diode, equal to cross} 560 -360 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l11 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -300 0 1 {name=M8 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -300 0 1 {name=M8 W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cross, equal to diode} 800 -360 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 700 -300 0 0 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 320 -240 0 0 {name=l13 lab=PA}
 C {devices/lab_pin.sym} 580 -240 0 1 {name=l14 lab=PB}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -100 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -100 0 0 {name=M9 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {sets output CM} 60 -160 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 200 -100 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -100 0 0 {name=M10 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -100 0 0 {name=M10 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {sets output CM} -60 -160 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 80 -100 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -100 0 1 {name=M11 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -100 0 1 {name=M11 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {sets output CM} 700 -160 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 700 -100 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -100 0 1 {name=M12 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -100 0 1 {name=M12 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {sets output CM} 880 -160 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {gm about 0.35 mS at 20 uA} 130 50 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {gm about 0.6 mS at 40 uA; preamp scaled 2x so the drawn wiring on PA and PB costs less delay} 130 50 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l19 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 1 {name=M2 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 1 {name=M2 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {equal to M1} 630 50 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 120 0 0 {name=M3 W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cascode, four bias units} 560 120 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 120 0 0 {name=M3 W=64 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascode, eight bias units} 560 120 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 470 120 0 1 {name=l21 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 180 0 0 {name=M4 W=32 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {four bias units, 40 uA} 560 190 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 180 0 0 {name=M4 W=64 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {eight bias units, 80 uA} 560 190 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 470 180 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 390 120 0 0 {name=l23 lab=NC}
 C {devices/lab_pin.sym} 390 180 0 0 {name=l24 lab=NB}
 T {REPLICA INVERTER, DELAY STAGE AND OUTPUT, EACH SIDE} 1000 -520 0 0 0.4 0.4 {}
-T {The delay stage discharges at 20 uA and charges at 7.5 uA because the replica inverter rises slower than it falls. Its delay is C dV / I with I mirrored from the bench current.} 1000 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M13 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {The delay stage discharges at 60 uA and charges at 20 uA because the replica inverter rises slower than it falls. Its delay is C dV / I with I mirrored from the bench current.} 1000 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M13 W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {replica of one load pair} 1040 -350 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l25 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=M14 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=M14 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M15 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {10 uA puts trip on preamp CM} 1200 -40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M15 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA puts trip on preamp CM} 1200 -40 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1140 -100 0 0 {name=l28 lab=NB}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -320 0 0 {name=M23 W=3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {7.5 uA charge} 1510 -320 0 0 0.16 0.16 {}
+T {20 uA charge} 1510 -320 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 -320 0 1 {name=l29 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -260 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {starved inverter} 1510 -260 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 -260 0 1 {name=l30 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -170 0 0 {name=M22 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l31 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -110 0 0 {name=M24 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {20 uA discharge} 1510 -100 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -110 0 0 {name=M24 W=48 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {60 uA discharge} 1510 -100 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 -110 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 1340 -320 0 0 {name=l33 lab=PBIAS}
 C {devices/lab_pin.sym} 1340 -110 0 0 {name=l34 lab=NB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {4 x 4 um, about 40 fF, sets about 1.4 ns at tt} 1520 -160 0 0 0.16 0.16 {}
+T {kit minimum, 2 x 2 um; the drawn DA and DB wiring adds 11.6 fF} 1520 -160 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 -300 0 0 {name=M29 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives the level shifter} 1590 -350 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1670 -300 0 1 {name=l35 lab=VDD}
@@ -93,30 +93,30 @@ C {devices/lab_pin.sym} 1870 0 0 1 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1770 -50 0 0 {name=l39 lab=OUTB}
 C {devices/lab_pin.sym} 200 500 0 0 {name=l40 lab=VDD}
 C {devices/lab_pin.sym} 200 1200 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M16 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M16 W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {replica of one load pair} 1040 550 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1120 600 0 1 {name=l42 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=M17 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=M17 W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 700 0 1 {name=l43 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M18 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {10 uA puts trip on preamp CM} 1200 860 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M18 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA puts trip on preamp CM} 1200 860 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 1140 800 0 0 {name=l45 lab=NB}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 580 0 0 {name=M27 W=3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {7.5 uA charge} 1510 580 0 0 0.16 0.16 {}
+T {20 uA charge} 1510 580 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 580 0 1 {name=l46 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {starved inverter} 1510 640 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 640 0 1 {name=l47 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 730 0 0 {name=M26 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 730 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 790 0 0 {name=M28 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {20 uA discharge} 1510 800 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 790 0 0 {name=M28 W=48 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {60 uA discharge} 1510 800 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1420 790 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1340 580 0 0 {name=l50 lab=PBIAS}
 C {devices/lab_pin.sym} 1340 790 0 0 {name=l51 lab=NB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {4 x 4 um, about 40 fF, sets about 1.4 ns at tt} 1520 740 0 0 0.16 0.16 {}
+T {kit minimum, 2 x 2 um; the drawn DA and DB wiring adds 11.6 fF} 1520 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 600 0 0 {name=M31 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives the level shifter} 1590 550 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1670 600 0 1 {name=l52 lab=VDD}
@@ -129,8 +129,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1850 900 0 0 {name=M36 W=0.42 L=0.5 nf=1 mult=1 m
 C {devices/lab_pin.sym} 1870 900 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1770 850 0 0 {name=l56 lab=OUT}
 C {devices/lab_pin.sym} 1020 650 0 0 {name=l57 lab=PB}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M20 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {charge mirror diode} 400 600 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M20 W=1.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {charge mirror diode, half of M23 and M27} 400 600 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l58 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M19 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {10 uA} 400 810 0 0 0.16 0.16 {}
