@@ -89,7 +89,7 @@ def offset():
     waves = _load("offset.raw", ["loadp", "loadn", "outp", "outn", "vddh"])
     half = waves["vddh"] / 2
     vout = differential_offset(waves["time"], waves["loadp"], waves["outp"], waves["loadn"],
-                               waves["outn"], half, 6e-6, 12e-6, MIN_CYCLES)
+                               waves["outn"], half, 3e-6, 9e-6, MIN_CYCLES)
     return [("vout_mv", vout * 1e3)]
 
 
