@@ -134,3 +134,15 @@ def test_missing_corner_fails(runs):
 def test_absent_report_is_said_plainly(tmp_path):
     text = " ".join(offset_record.whole_driver(tmp_path))
     assert "absent" in text and "no whole-driver figure" in text
+
+
+def test_ratio_shift_with_the_corner_is_not_a_sample_failure(tmp_path, runs):
+    divider = tmp_path / "shifted"
+    errors = [0.1 * value for value in [-1.0, 1.0, -1.0, 1.0, 0.0, 0.0]]
+    per_corner = {corner: divider_samples(errors) for corner in CORNERS}
+    per_corner["ff_hot"] = divider_samples([0.7 + value for value in errors])
+    write_runs(divider, "divider", "divider_ratio", "ratio_err_pct", per_corner, "sigma")
+    record = corner_record(runs[0], divider, SAMPLES)
+    assert record["ff_hot"]["ratio_shift_pct"] == pytest.approx(0.7)
+    assert record["ff_hot"]["ratio_max_pct"] == pytest.approx(0.1)
+    assert record["ff_hot"]["failures"] == []

@@ -95,7 +95,10 @@ def corner_record(opamp_out, divider_out, samples):
         offset = opamp["offset_mv"]
         mean_mv = statistics.fmean(offset)
         sigma_mv = statistics.stdev(offset)
-        ratio_sigma = statistics.stdev(divider["ratio_err_pct"])
+        ratio_error = divider["ratio_err_pct"]
+        ratio_sigma = statistics.stdev(ratio_error)
+        # the typical ratio moves with the resistor corner, which is common to both halves
+        ratio_shift = statistics.fmean(ratio_error)
 
         # the sign-off tool's own statistics of the same runs
         low, high = min(opamp_rows[corner]), max(opamp_rows[corner])
@@ -128,14 +131,16 @@ def corner_record(opamp_out, divider_out, samples):
         for index, value in enumerate(offset, 1):
             if abs(value) > 3 * OPAMP_SIGMA_MV:
                 failures.append(f"op-amp sample {index}: {value:.3f} mV, beyond 3 x {OPAMP_SIGMA_MV} mV")
-        for index, value in enumerate(divider["ratio_err_pct"], 1):
-            if abs(value) > 3 * RATIO_SIGMA_PCT:
-                failures.append(f"divider sample {index}: {value:.3f}%, beyond 3 x {RATIO_SIGMA_PCT}%")
+        for index, value in enumerate(ratio_error, 1):
+            if abs(value - ratio_shift) > 3 * RATIO_SIGMA_PCT:
+                failures.append(f"divider sample {index}: {value - ratio_shift:.3f}% from the corner's mean, "
+                                f"beyond 3 x {RATIO_SIGMA_PCT}%")
 
         record[corner] = {
             "opamp_mean_mv": mean_mv, "opamp_sigma_mv": sigma_mv,
             "opamp_min_mv": min(offset), "opamp_max_mv": max(offset),
-            "ratio_sigma_pct": ratio_sigma, "ratio_max_pct": max(abs(v) for v in divider["ratio_err_pct"]),
+            "ratio_sigma_pct": ratio_sigma, "ratio_shift_pct": ratio_shift,
+            "ratio_max_pct": max(abs(value - ratio_shift) for value in ratio_error),
             "xref_v": xref, "gain": gain, "noise_gain": noise_gain,
             "half_opamp_mv": half_opamp * to_load, "half_ratio_mv": half_ratio * to_load,
             "half_sigma_mv": half, "half_3sigma_mv": 3 * half,
@@ -216,17 +221,20 @@ def write_record(root, record, samples, path):
         "",
         "## Blocks",
         "",
-        "| corner | op-amp mean (mV) | op-amp sigma (mV) | op-amp range (mV) | Rf/Rin sigma (%) | largest ratio error (%) | XREF (V) | Rf/(Rin+1k) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | op-amp mean (mV) | op-amp sigma (mV) | op-amp range (mV) | Rf/Rin from typical (%) | Rf/Rin sigma (%) | largest Rf/Rin departure (%) | XREF (V) | Rf/(Rin+1k) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         r = record[corner]
         lines.append(f"| {corner} | {r['opamp_mean_mv']:.3f} | {r['opamp_sigma_mv']:.3f} | "
-                     f"{r['opamp_min_mv']:.2f} to {r['opamp_max_mv']:.2f} | {r['ratio_sigma_pct']:.3f} | "
+                     f"{r['opamp_min_mv']:.2f} to {r['opamp_max_mv']:.2f} | {r['ratio_shift_pct']:+.3f} | "
+                     f"{r['ratio_sigma_pct']:.3f} | "
                      f"{r['ratio_max_pct']:.3f} | {r['xref_v']:.4f} | {r['gain']:.3f} |")
     lines += [
         "",
-        f"Budget: op-amp sigma at most {OPAMP_SIGMA_MV} mV at its input, Rf/Rin sigma at most {RATIO_SIGMA_PCT}%.",
+        f"Budget: op-amp sigma at most {OPAMP_SIGMA_MV} mV at its input, Rf/Rin sigma at most {RATIO_SIGMA_PCT}%. "
+        "The mean of Rf/Rin moves with the resistor corner, because Rf and Rin are units of different widths. "
+        "That shift moves the gain and both halves alike, and the departure column is taken from each corner's mean.",
         "",
         "## Predicted offset at the load",
         "",
@@ -254,7 +262,7 @@ def write_record(root, record, samples, path):
         lines += [f"- {corner}: {text}" for corner, text in failures]
     else:
         lines.append(f"No corner and no sample fails the budget (a sample fails beyond 3 x {OPAMP_SIGMA_MV} mV "
-                     f"for the op-amp or 3 x {RATIO_SIGMA_PCT}% for the ratio).")
+                     f"for the op-amp or 3 x {RATIO_SIGMA_PCT}% from the corner's mean for the ratio).")
     path.write_text("\n".join(lines) + "\n")
     return failures
 

@@ -80,8 +80,8 @@ follow each other over the resistor corner and temperature. The second stage is 
 The 48 um2 pair alone took the stability bench's phase margin from 83 to 64 degrees at tt. Its gate
 capacitance at X reaches the op-amp's output through Cint, which lowers the output pole, and the
 degenerated mirror's pole fell from about 100 MHz to about 50 MHz. The tail now carries 40 uA, the
-second stage 120 uA, Cc is 0.98 pF (22 by 22 um) and the nulling resistor 6.7 kohm (28 um). The bench
-reads 63 to 70 degrees and 66 to 90 MHz at the three corners.
+second stage 120 uA, Cc is 0.98 pF (22 by 22 um) and the nulling resistor 6.7 kohm (28 um). With the
+final divider the bench reads 64, 61 and 70 degrees and 84, 95 and 68 MHz at tt, ss_cold and ff_hot.
 
 ## Subcircuit copies made with m
 Four degeneration resistors written as one instance with m = 4 kept the value of one resistor in
@@ -103,6 +103,18 @@ with SW at -1564 V, so it was replaced by the two-step correction.
 
 ## Divider ratio at 0.21 percent
 The divider bench (DC, 200 samples) read a sigma of 0.208% for Rf/Rin with 46 and 9 units of
-res_high_po_1p41 (1.41 by 12.72 um), against the 0.2% budget. The units are now res_high_po_2p85
-(2.85 by 18.36 um, 2.24 kohm), 33 on each side of P and 13 for Rin, and the ratio reads 0.10%. Rf,
-the 400 ns pole and Cint keep their values.
+res_high_po_1p41 (1.41 by 12.72 um), against the 0.2% budget. Rin, with a fifth of the squares, carries
+most of it. Rin is now 13 units of res_high_po_2p85 (2.85 by 18.36 um, 2.24 kohm), Rf keeps its 46 narrow
+units, and the ratio reads 0.126% at every corner. Rf, the 400 ns pole and Cint keep their values.
+
+Because the two legs are units of different widths, the typical ratio moves with the resistor corner,
+0.35% down at ss_cold and 0.40% up at ff_hot. That shift is common to both halves, and it pulls the
+gain at both extremes towards the middle.
+
+## Wide feedback units slowed the limit cycle
+With Rf built from 66 units of res_high_po_2p85 as well, the idle bench read 1.80, 1.43 and 2.24 MHz at
+tt, ss_cold and ff_hot, against 2.08, 1.65 and 2.55 MHz for the first cut, so ss_cold fell below the
+1.5 MHz limit. Runs at tt with one cell swapped back showed the divider taking the frequency to
+1.83 MHz and the new op-amp to 2.03 MHz. The wide units carry about four times the capacitance to the
+substrate for the same resistance, and in the string from P to X that adds several nanoseconds to the
+loop delay at the carrier. Rf went back to the narrow units.
