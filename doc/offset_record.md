@@ -6,21 +6,21 @@ Each half's DC at the switched node moves by the op-amp's input offset times the
 
 ## Blocks
 
-| corner | op-amp mean (mV) | op-amp sigma (mV) | op-amp range (mV) | Rf/Rin sigma (%) | largest ratio error (%) | XREF (V) | Rf/(Rin+1k) |
-|---|---|---|---|---|---|---|---|
-| tt | -0.011 | 0.879 | -2.39 to 2.35 | 0.101 | 0.295 | 1.1666 | 4.908 |
-| ss_cold | -0.107 | 0.855 | -2.39 to 2.24 | 0.102 | 0.297 | 1.1250 | 4.924 |
-| ff_hot | 0.042 | 0.909 | -2.46 to 2.45 | 0.101 | 0.295 | 1.2083 | 4.887 |
+| corner | op-amp mean (mV) | op-amp sigma (mV) | op-amp range (mV) | Rf/Rin from typical (%) | Rf/Rin sigma (%) | largest Rf/Rin departure (%) | XREF (V) | Rf/(Rin+1k) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.011 | 0.879 | -2.39 to 2.35 | +0.020 | 0.126 | 0.420 | 1.1666 | 4.911 |
+| ss_cold | -0.107 | 0.855 | -2.39 to 2.24 | -0.338 | 0.126 | 0.420 | 1.1250 | 4.908 |
+| ff_hot | 0.042 | 0.909 | -2.46 to 2.45 | +0.401 | 0.126 | 0.421 | 1.2083 | 4.908 |
 
-Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%.
+Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%. The mean of Rf/Rin moves with the resistor corner, because Rf and Rin are units of different widths. That shift moves the gain and both halves alike, and the departure column is taken from each corner's mean.
 
 ## Predicted offset at the load
 
 | corner | op-amp share per half, sigma (mV) | ratio share per half, sigma (mV) | per half sigma (mV) | per half 3 sigma (mV) | differential 3 sigma (mV) |
 |---|---|---|---|---|---|
-| tt | 5.11 | 1.26 | 5.26 | 15.8 | 22.3 |
-| ss_cold | 4.99 | 1.08 | 5.10 | 15.3 | 21.6 |
-| ff_hot | 5.27 | 1.45 | 5.46 | 16.4 | 23.2 |
+| tt | 5.11 | 1.57 | 5.35 | 16.0 | 22.7 |
+| ss_cold | 4.97 | 1.33 | 5.15 | 15.4 | 21.8 |
+| ff_hot | 5.28 | 1.80 | 5.58 | 16.8 | 23.7 |
 
 Budget: a true differential 3 sigma of 35 mV or less against the row's 50 mV. The comparator's offset and the driver's timing, divided by the integrator's DC gain, add under 0.5 mV and are left out.
 
@@ -32,8 +32,8 @@ The last design run of the offset bench (build/signoff/gisod.sim.offset/spec/val
 
 | where | mean - 3 sigma (mV) | mean + 3 sigma (mV) | mean (mV) | sigma (mV) |
 |---|---|---|---|---|
-| ss_cold, 3sigma of 20 samples | -26.67 | 19.07 | -3.80 | 7.62 |
+| ss_cold, 3sigma of 20 samples | -21.41 | 19.06 | -1.17 | 6.75 |
 
 ## Against the budget
 
-No corner and no sample fails the budget (a sample fails beyond 3 x 1.2 mV for the op-amp or 3 x 0.2% for the ratio).
+No corner and no sample fails the budget (a sample fails beyond 3 x 1.2 mV for the op-amp or 3 x 0.2% from the corner's mean for the ratio).
