@@ -300,3 +300,30 @@ tt, ss_cold and ff_hot, against 2.08, 1.65 and 2.55 MHz for the first cut, so ss
 1.83 MHz and the new op-amp to 2.03 MHz. The wide units carry about four times the capacitance to the
 substrate for the same resistance, and in the string from P to X that adds several nanoseconds to the
 loop delay at the carrier. Rf went back to the narrow units.
+
+## Dead-time ramps sized on the schematic
+The driver's ramp capacitors were sized on the schematic (18 and 16 fF of MIM). The drawn DN and DP
+carry 7.0 and 6.4 fF of wiring, so the driver bench on the extracted driver read 3.89 to 5.99 ns, with
+the rising edge 0.42 to 0.72 ns longer than the falling one and 5.99 ns at ss_cold with VDDH 5.5 V
+(`signoff sim signoff/gisod.toml driver --corner tt,ss_cold,ff_hot`, build/signoff/drv0). C1 is now
+2.3 by 2.3 um and C2 2.5 by 2.5 um, and the same run reads 3.51 to 4.75 ns at all twelve points with
+the edges within 0.13 ns (build/signoff/drv1).
+
+## Idle frequency lost to extraction and to the divider's resistor capacitance
+With the comparator, driver and bias extracted and the reworked op-amp and filter-divider, the idle
+bench read 1.77 MHz at tt, 1.40 MHz at ss_cold and 2.22 MHz at ff_hot (build/signoff/idle0), against
+2.30, 1.83 and 2.80 MHz on the schematic before the rework. The schematic alone with the new op-amp
+and divider reads 2.03 MHz at tt (`--schematic`, build/signoff/idlesch), so the rework cost about as
+much as the extraction.
+
+The divider's res_high_po_2p85 units (2.85 by 18.36 um) carry about 10 fF each to the substrate in
+the kit's model, against about 4.8 fF for the 1.41 um units. Rf2 (33 units, 73.9 kohm, P to X) then
+spreads about 330 fF along its length, and a distributed line into a virtual ground lags by about
+RC/6, which is 4.1 ns against 1.4 ns before. That lag adds straight to the loop delay.
+
+Within the comparator we took back what we could. The delay-stage capacitors are at the kit's 2 um
+minimum, the preamp runs at twice its width and current (80 uA tail), and the delay stage charges at
+20 uA and discharges at 60 uA. The comparator bench reads 5.6 to 6.2 ns at tt, 6.9 to 8.3 ns at
+ss_cold and 4.6 to 4.7 ns at ff_hot on the extracted cell (build/signoff/compC), against 8.5 to 9.4,
+12.0 to 12.5 and 6.7 to 8.6 ns before. Each nanosecond at ss_cold moves the idle frequency there by
+only about 1.7%, so the comparator cannot close the rest.
