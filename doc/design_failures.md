@@ -309,21 +309,21 @@ the rising edge 0.42 to 0.72 ns longer than the falling one and 5.99 ns at ss_co
 2.3 by 2.3 um and C2 2.5 by 2.5 um, and the same run reads 3.51 to 4.75 ns at all twelve points with
 the edges within 0.13 ns (build/signoff/drv1).
 
-## Idle frequency lost to extraction and to the divider's resistor capacitance
-With the comparator, driver and bias extracted and the reworked op-amp and filter-divider, the idle
-bench read 1.77 MHz at tt, 1.40 MHz at ss_cold and 2.22 MHz at ff_hot (build/signoff/idle0), against
-2.30, 1.83 and 2.80 MHz on the schematic before the rework. The schematic alone with the new op-amp
-and divider reads 2.03 MHz at tt (`--schematic`, build/signoff/idlesch), so the rework cost about as
-much as the extraction.
+## Idle frequency lost to the drawn comparator
+With the comparator, driver and bias extracted, the idle bench read 1.77, 1.40 and 2.22 MHz at tt,
+ss_cold and ff_hot (build/signoff/idle0, on the intermediate divider with wide Rf units, which alone
+cost about 10%). The comparator bench read 8.5 to 9.4 ns at tt, 12.0 to 12.5 ns at ss_cold and 6.7 to
+8.6 ns at ff_hot on the extracted cell, against about 6 ns at tt on the schematic. Its preamp nodes
+carry 11.5 fF of wiring each, and the delay-stage nodes 11.6 fF charged at 7.5 uA.
 
-The divider's res_high_po_2p85 units (2.85 by 18.36 um) carry about 10 fF each to the substrate in
-the kit's model, against about 4.8 fF for the 1.41 um units. Rf2 (33 units, 73.9 kohm, P to X) then
-spreads about 330 fF along its length, and a distributed line into a virtual ground lags by about
-RC/6, which is 4.1 ns against 1.4 ns before. That lag adds straight to the loop delay.
+The delay-stage capacitors are now at the kit's 2 um minimum, the preamp runs at twice its width and
+current (80 uA tail, loads and replicas scaled with it, so its levels stay where they were), and the
+delay stage charges at 20 uA and discharges at 60 uA. The comparator bench reads 5.6 to 6.2 ns at tt,
+6.9 to 8.3 ns at ss_cold and 4.6 to 4.7 ns at ff_hot (build/signoff/compC), with the hysteresis at
+0.004 mV or less and at least 249 mV of swing margin. On the final divider the idle bench reads 1.73 MHz
+at ss_cold and 1.74 MHz there at VDDH 5.5 V (build/signoff/idleD1).
 
-Within the comparator we took back what we could. The delay-stage capacitors are at the kit's 2 um
-minimum, the preamp runs at twice its width and current (80 uA tail), and the delay stage charges at
-20 uA and discharges at 60 uA. The comparator bench reads 5.6 to 6.2 ns at tt, 6.9 to 8.3 ns at
-ss_cold and 4.6 to 4.7 ns at ff_hot on the extracted cell (build/signoff/compC), against 8.5 to 9.4,
-12.0 to 12.5 and 6.7 to 8.6 ns before. Each nanosecond at ss_cold moves the idle frequency there by
-only about 1.7%, so the comparator cannot close the rest.
+Note that with the delay stage at its minimum the comparator's delay is almost all transistor delay,
+so it spreads more over the corners than the loop-delay band of 0.80x to 1.35x allows. The rising edge
+reads 8.33 ns at ss_cold, above 1.35 times the typical falling edge (7.52 ns), and 4.58 ns at ff_hot,
+below 0.80 times the typical rising edge (4.95 ns), so comp_delay fails on both sides.
