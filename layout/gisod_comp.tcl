@@ -21,7 +21,7 @@ set size(M29) {3    0.15 1}
 set size(M30) {1.5  0.15 1}
 set size(M33) {0.42 0.5  1}
 set size(M34) {0.42 0.5  1}
-set cap_w 2
+set cap_w 2               ;# delay-stage MIM at the kit minimum
 set cap_l 2
 
 # GRID

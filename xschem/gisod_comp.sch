@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 470 180 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 390 120 0 0 {name=l23 lab=NC}
 C {devices/lab_pin.sym} 390 180 0 0 {name=l24 lab=NB}
 T {REPLICA INVERTER, DELAY STAGE AND OUTPUT, EACH SIDE} 1000 -520 0 0 0.4 0.4 {}
-T {The delay stage discharges at 60 uA and charges at 20 uA because the replica inverter rises slower than it falls. Its delay is C dV / I with I mirrored from the bench current.} 1000 -470 0 0 0.2 0.2 {}
+T {The delay stage discharges at 60 uA and charges at 20 uA because the replica inverter rises slower than it falls. Its delay is C dV / I with I mirrored from the bench current. The capacitors are at the kit minimum because the drawn wiring already slows the extracted loop.} 1000 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M13 W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {replica of one load pair} 1040 -350 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l25 lab=VDD}
