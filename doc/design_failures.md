@@ -327,3 +327,15 @@ Note that with the delay stage at its minimum the comparator's delay is almost a
 so it spreads more over the corners than the loop-delay band of 0.80x to 1.35x allows. The rising edge
 reads 8.33 ns at ss_cold, above 1.35 times the typical falling edge (7.52 ns), and 4.58 ns at ff_hot,
 below 0.80 times the typical rising edge (4.95 ns), so comp_delay fails on both sides.
+
+The larger pair loads Y more. The stability bench now reads 61.6, 60.3 and 54.6 degrees at tt,
+ss_cold and ff_hot (86, 95 and 86 MHz), against 64, 61 and 70 degrees with the first drawn comparator,
+so ff_hot keeps 9.6 degrees over the 45 degree row (build/signoff/hsD).
+
+## Headroom bench on the extracted comparator
+Once the comparator has its layout key, the headroom bench stops with "RHS ... invalid" at every
+comparator device, because it reads operating points by schematic instance names (xcomp.xm1) that
+the extracted netlist does not carry (build/signoff/hsD). On the schematic the resized comparator
+reads 77 mV of margin at ss, -40 C, 1.62 V and VDDH 5.5 V (`--schematic`, build/signoff/hsS). The
+bench needs a probe that survives extraction, such as device names kept through LVS or node voltages
+read against a Vdsat from the schematic at the same point.
