@@ -40,57 +40,15 @@ op
 let corr_v = v(corr) + 2*(v(y) - v(xref))
 alter vcorr dc = corr_v
 save y xref i(vdda)
-+ @m.xop.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xop.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xop.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xop.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xop.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xop.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xop.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xop.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xop.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xop.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xop.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xop.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcomp.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xcomp.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcomp.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcomp.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcomp.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xcomp.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcomp.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xcomp.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xcomp.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xcomp.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 1n 4u
 
-* MARGINS AT THE END OF THE RUN
-* op-amp pair, loads, tail cascode and sink, then the comparator preamp
+* DEVICE STATE AT THE END OF THE RUN
+* The post script picks the op-amp's and the comparator's input-stage devices from this listing by
+* their nets, because the extracted comparator does not carry the schematic's device names.
+show m : vds vdsat
 let last = length(time) - 1
-let margins = vector(14)
-let margin = @m.xop.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xop.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[0] = margin[last]
-let margin = @m.xop.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xop.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[1] = margin[last]
-let margin = @m.xop.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margins[2] = margin[last]
-let margin = @m.xop.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xop.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margins[3] = margin[last]
-let margin = @m.xop.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xop.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[4] = margin[last]
-let margin = @m.xop.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xop.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[5] = margin[last]
-let margin = @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[6] = margin[last]
-let margin = @m.xcomp.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[7] = margin[last]
-let margin = @m.xcomp.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[8] = margin[last]
-let margin = @m.xcomp.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let margins[9] = margin[last]
-let margin = @m.xcomp.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcomp.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margins[10] = margin[last]
-let margin = @m.xcomp.xm6.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcomp.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margins[11] = margin[last]
-let margin = @m.xcomp.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcomp.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margins[12] = margin[last]
-let margin = @m.xcomp.xm8.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcomp.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margins[13] = margin[last]
-let sat_margin_mv = 1000*vecmin(margins)
 let opamp_idd_ua = -1e6*i(vdda)[last]
 let y_off_mv = 1000*(y[last] - xref[last])
-print sat_margin_mv opamp_idd_ua y_off_mv
+print opamp_idd_ua y_off_mv
 .endc
 .end

@@ -7,11 +7,17 @@ import numpy as np
 from .measure import (MeasurementError, coherent_spectrum, common_mode_deviation, driver_edges,
                       differential_offset, frequency, limit_cycle_running, signed_gain,
                       supply_power, whole_cycles)
+from .devices import DeviceError, saturation_margins
 from .raw import RawFileError, load_vectors
 
 LOAD_OHM = 100.0  # differential line load
 TONE_HZ = 100e3
 MIN_CYCLES = 2  # whole carrier cycles a window must hold
+
+# INPUT STAGES
+# instance in the headroom deck, its cell, and the nets of its pair, loads and tail
+INPUT_STAGES = [("xop", "gisod_opamp", ("a", "d", "t", "ts")),
+                ("xcomp", "gisod_comp", ("pa", "pb", "tail", "casc"))]
 
 
 class PostError(RuntimeError):
@@ -146,7 +152,18 @@ def startup():
             ("il_off_peak_ma", il_off * 1e3)]
 
 
-BENCHES = {"idle": idle, "tone": tone, "offset": offset, "driver": driver, "startup": startup}
+def headroom():
+    folder = _run_folder()
+    netlist = (folder / "cells.spice").read_text()
+    listing = (folder / "run.log").read_text()
+    margins = {}
+    for instance, cell, nets in INPUT_STAGES:
+        margins.update(saturation_margins(netlist, listing, instance, cell, nets))
+    return [("sat_margin_mv", min(margins.values()) * 1e3)]
+
+
+BENCHES = {"idle": idle, "tone": tone, "offset": offset, "driver": driver, "startup": startup,
+           "headroom": headroom}
 
 
 def main(argv=None):
@@ -162,7 +179,7 @@ def main(argv=None):
         for name, value in figures:
             if not np.isfinite(value):
                 raise PostError(f"{name} is {value}")
-    except (RawFileError, MeasurementError, PostError, OSError) as error:
+    except (RawFileError, MeasurementError, DeviceError, PostError, OSError) as error:
         print(f"gisod_measure.post {bench}: FAILED: {error}", file=sys.stderr)
         return 1
 

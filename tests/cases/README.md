@@ -4,3 +4,7 @@ The decks here (divider.sp, idle_run.sp, offset_run.sp) are written by hand. Eve
 those under corrupt/, idle_run/ and offset_run/, is generated from them by generate.py, which runs
 ngspice and then cuts or corrupts copies for the reader's failure tests. Run it again after changing a
 deck.
+
+The files under headroom_run/ are written by hand: a netlist cut to the op-amp's and the comparator's
+input stages, as the schematic and the extraction write them, and the device listing that ngspice's
+`show m : vds vdsat` prints for them.
