@@ -339,3 +339,24 @@ the extracted netlist does not carry (build/signoff/hsD). On the schematic the r
 reads 77 mV of margin at ss, -40 C, 1.62 V and VDDH 5.5 V (`--schematic`, build/signoff/hsS). The
 bench needs a probe that survives extraction, such as device names kept through LVS or node voltages
 read against a Vdsat from the schematic at the same point.
+
+## Headroom bench blind to the drawn comparator
+The headroom bench read each input-stage device's Vds and Vdsat through its schematic name
+(xcomp.xm1 and so on). Once the comparator was drawn, every bench simulated its extracted netlist,
+whose devices are numbered by the extraction and split into fingers, so the probes failed with
+"RHS invalid" at ss_cold with VDDH 5.5 V. The deck now prints ngspice's device listing (`show m : vds
+vdsat`) at the end of its transient, and the post script picks the devices of the op-amp and the
+comparator whose drain or source lies on the first stage's nets (pair, loads and tail), leaving out
+shorted dummies. The comparator's 28 extracted input-stage devices read 91.1 mV at least, and the
+op-amp's M1 is the worst device at 77.5 mV (headroom bench, ss_cold with VDDH 5.5 V, extracted
+comparator).
+
+## Extracted runs twice as slow
+With the comparator, driver and bias extracted, one offset run at ss_cold took 260 s of CPU for
+12 us against about 100 to 160 s for the first cut. The extraction writes every finger and dummy as
+its own device (the driver's 62 schematic devices become 101), and the op-amp and divider grew too,
+so each 1 ns step costs about twice as much. The time step stays at 1 ns. The offset run was cut to
+9 us instead: its post script still averages 6 us, after 3 us of settling from the preset filter.
+On the two ss_cold samples of that run, the 3 to 9 us window read -7.93 and 3.49 mV against -7.88
+and 2.83 mV from the 6 to 12 us window, within the 1.4 mV by which two windows of the same run
+already differ.
