@@ -60,7 +60,7 @@ circuit. The last column names the row or bench that now exercises the case.
      - risks a row
      - Budget a true 3 sigma of 35 mV or less (pair sigma 1.2 mV, load under 0.5 mV referred to the
        input). A 200-sample make target confirms sigma.
-     - offset at every corner; the 200-sample record (not built yet)
+     - offset at every corner; the 200-sample record (make offset-record)
    * - R7
      - At ss_cold the fixed 1 kohm of the DAC against Rin's corner and the finite loop gain at the
        lowest carrier add 2.6 to 3.1% of gain against a 3% limit.
@@ -97,8 +97,8 @@ circuit. The last column names the row or bench that now exercises the case.
      - The driver, idle and start-up benches also run at that point as own rows with the
        specification's limits. The signal shifter is exercised by idle and driver, the EN shifter
        by start-up.
-     - own rows nonoverlap_shifter_worst, idle_freq_shifter_worst, startup_shifter_worst (met on
-       the schematic: 3.06 ns, 1.64 MHz, running in both orders)
+     - own rows nonoverlap_shifter_worst, idle_freq_shifter_worst, startup_shifter_worst (met with
+       the core extracted: 4.70 ns, 1.742 MHz, running in both orders)
    * - S2
      - The VDDH-domain non-overlap delay grows with temperature, so each locked extreme corner lets
        temperature cancel process and supply. ff at 5.5 V and -40 C, or ss at 4.5 V and 85 C, can
@@ -106,8 +106,8 @@ circuit. The last column names the row or bench that now exercises the case.
      - risks a row
      - Driver runs at ff, 5.5 V, -40 C and at ss, 4.5 V, 85 C as own rows with the 2 to 6 ns
        limits, and the typical value is centred from them.
-     - own rows nonoverlap_fast_cold (2.44 ns, met) and nonoverlap_slow_hot (6.72 ns on the falling
-       edge, missed and open)
+     - own rows nonoverlap_fast_cold and nonoverlap_slow_hot (met with the core extracted: 3.44 and
+       4.39 ns at worst)
    * - S3
      - READY has no stated meaning. If firmware waits for READY before raising TX_EN while the
        sequencer raises READY only after TX_EN, nothing is ever transmitted.

@@ -5,7 +5,7 @@ microcontroller. It drives 3 V peak differential (45 mW) into a 100 ohm bridge-t
 peak differential DAC signal at a 0.9 V common mode, with a closed-loop gain of 5. Each side of the
 bridge is a first-order self-oscillating loop: an inverting integrator compares the DAC signal with the
 filtered switched output, a comparator turns the integrator ramp into a pulse train, and a level shifter
-with a non-overlap gate driver steers a 5 V half-bridge. The loop oscillates near 2.1 MHz with no input,
+with a non-overlap gate driver steers a 5 V half-bridge. The loop oscillates near 2.2 MHz with no input,
 and the input moves the duty cycle. The LC filter on the board removes the carrier.
 
 ```
@@ -22,69 +22,105 @@ Half A inverts INN onto OUTP and half B inverts INP onto OUTN, so V(LOADP) - V(L
 
 ## Results
 
-Every figure below comes from the schematic (the xschem netlists with junction areas and estimated
-wire loads, no layout yet) in one whole `signoff run signoff/gisod.toml`. The corners are tt (1.8 V,
-VDDH 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V,
-5.5 V, 85 C, low). Where a figure is printed for each half or each edge, the worst is shown.
+Every figure below comes from one whole run of .ci/run on a clean clone of commit b4f7226 (the
+configuration and circuits that this README describes; the headroom bench was changed after it, see
+below). In that run the comparator, the driver and the bias are simulated from their extracted
+layouts (capacitance only), and the op-amp, bridge, XREF divider and filter-divider from their
+schematics, with junction areas. The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V,
+4.5 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a figure is
+printed for each half or each edge, the worst is shown.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 3.003 | 3.066 | 2.952 | met |
-| closed-loop gain (V/V) | 4.85 to 5.15 | 5.005 | 5.110 | 4.920 | met |
-| HD3 over five tone periods (dBc) | -45 at tt, -40 | -55.9 | -48.5 | -59.2 | met |
-| idle limit-cycle frequency (MHz) | 1.5 to 3.0 | 2.08 | 1.65 | 2.55 | met |
-| efficiency at full power (%) | at least 70 at tt | 87.8 | | | met |
-| idle power (mW) | at most 15 at tt | 2.22 | | | met |
-| non-overlap time, both edges (ns) | 2 to 6 | 3.75 to 4.10 | 3.99 to 4.43 | 3.22 to 3.78 | met |
-| driver skew (ns, stretch) | under 0.5 | 0.017 | 0.009 | 0.018 | met |
-| integrator phase margin (deg) | at least 45 | 82.9 | 78.9 | 75.9 | met |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | 45.6 | -50.3 | 44.8 | missed at ss_cold |
-| start-up in both orders (flag) | 1 | 1 | 0 | 1 | missed at ss_cold |
+| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.035 | 2.944 | met |
+| closed-loop gain (V/V) | 4.85 to 5.15 | 4.974 | 5.058 | 4.907 | met |
+| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.0 | -49.8 | -59.7 | met |
+| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.165 | 1.733 | 2.674 | met |
+| efficiency at full power (%) | at least 70 at tt | 85.7 | | | met |
+| idle power (mW) | at most 15 at tt | 3.41 | | | met |
+| non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.58 to 3.68 | met |
+| driver skew (ns, stretch), extracted core | under 0.5 | 0.105 | 0.109 | 0.121 | met |
+| integrator phase margin (deg) | at least 45 | 61.6 | 60.3 | 54.6 | met |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -24.6 | -25.0 | -26.6 | met |
+| start-up in both orders (flag) | 1 | 1 | 1 | 1 | met |
 
-At ss_cold the common-mode ring of the output filter after enable pulls single carrier periods of the
-start-up run down to 1.49 MHz. The offset's sigma is 15 to 17 mV against a budget of 11.7 mV. Both
-misses stand in signoff/pending.
+The offset samples have a sigma of 7.8 to 8.5 mV and a mean within 1.5 mV. The model, the sequencer
+and its flow are not built yet, so their rows are open in signoff/pending.
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| op-amp unity loop-gain frequency (MHz) | at least 60 | 66.3 | ff_hot |
-| comparator hysteresis (mV) | at most 1 | 0.002 | ss_cold |
-| comparator swing margin at the replica inverters (mV) | at least 100 | 235 | ss_cold |
-| input-stage saturation margin (mV) | at least 50 | 87.9 | ss, -40 C, 1.62 V, VDDH 5.5 V |
+| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | -2.20 | ss_cold |
+| filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | ss_cold |
+| op-amp unity loop-gain frequency (MHz) | at least 60 | 86.1 | tt |
+| comparator hysteresis (mV) | at most 1 | 0.002 | ff_hot |
+| comparator swing margin at the replica inverters (mV) | at least 100 | 249 | ss_cold |
 | GP below VDDH with VDD absent (V) | at most 0.3 | 6e-5 | ff_hot |
 | GN with VDD absent (V) | at most 0.3 | 2e-5 | ff_hot |
 | inductor current with VDD absent (mA) | at most 1 | 0.0016 | ff_hot |
-| non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 3.06 | |
-| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.64 | |
+| non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 4.55 to 4.70 | |
+| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.742 | |
 | start-up at that supply pair (flag) | 1 | 1 | |
-| non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 2.44 | |
-| non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 6.72 | missed, falling edge |
+| non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 3.44 to 3.51 | |
+| non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 4.21 to 4.39 | |
 
-The Verilog-A model, the sequencer with its flow, the core layout and the planted faults are not built
-yet, so their rows are open in signoff/pending.
+In that run the input-stage headroom row could not run, because its bench read device parameters
+through schematic names that the extracted comparator does not carry. The bench now picks the devices
+by their nets, and `signoff sim signoff/gisod.toml headroom --corner ss_cold` on the commit that changed it reads
+77.5 mV (at least 50) at ss_cold with VDDH 5.5 V, the op-amp's M1 being the worst device and the
+extracted comparator's least 91.1 mV.
+
+The drawn core, in the same run of signoff/core.toml (extracted, each edge):
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| comparator delay on its own bench (ns) | 2.5 to 13.3 | 5.57 to 6.19 | 6.94 to 8.33 | 4.58 to 4.71 |
+| non-overlap of the driver alone into the bridge switches' gates (ns) | 2 to 6 | 3.71 to 3.93 | 4.03 to 4.16 | 3.43 to 3.75 |
+
+DRC, LVS and the extraction pass on all three cells. The comparator's window is the delay that keeps
+the whole loop inside the idle-frequency row at ss_cold and ff_hot with the rest of the loop as
+extracted (signoff/core.toml gives the working).
+
+The offset record (`make offset-record`, doc/offset_record.md) runs 200 samples of the op-amp and
+divider benches at each corner on the schematic and predicts a differential 3 sigma of 22 to 24 mV at
+the load.
+
+## Planted faults
+
+| fault | configuration | caught by |
+|---|---|---|
+| tests/faults/opamp_narrow_input.patch: op-amp input M2 at 40 um against 48 um for M1 | gisod.toml | opamp_offset |
+| tests/faults/comp_cross_load_one_branch.patch: a cross-coupled load of the drawn comparator wired as a second diode | core.toml | LVS |
+
+Both were caught in the run above.
 
 ## Run time
 
-The typical idle run (20 us of the whole driver) took 175 s of one core in the sign-off run, with eight
-runs sharing the machine, which is about 8.3 CPU seconds per simulated microsecond after the 10 s of
-model loading. Alone on the machine the same deck runs at about 4.5 s per microsecond. Each bench
-was sized from that figure: idle 20 us, offset 12 us, tone 60 us (10 us of settling and five tone
-periods) and start-up twice 20 us. Wall times per run in that sign-off run on 8 cores:
+The whole of .ci/run on a clean clone took 53.4 minutes of wall time and 386 CPU-minutes on 8
+cores (/usr/bin/time), against a budget of 240 CPU-minutes, so the budget is not met. The first
+cut's run, quoted at 86 CPU-minutes, in fact took about 145, as its own run times add up to. With the
+core extracted, every finger and dummy of the drawn cells is its own device (the driver's 62
+schematic devices become 101), and each 1 ns step of a whole-driver run costs about twice as much.
+The time step stays at 1 ns, and the offset run was cut from 12 to 9 us. Per bench, from the run
+folders' times with eight runs sharing the machine:
 
-| bench | runs | least (s) | most (s) |
-|---|---|---|---|
-| tone | 3 | 508 | 660 |
-| offset | 60 | 43 | 163 |
-| idle | 4 | 77 | 198 |
-| start-up | 4 | 90 | 111 |
-| comparator | 3 | 17 | 86 |
-| driver | 6 | 12 | 18 |
-| stability | 3 | 1 | 1 |
-| headroom | 1 | 2 | 2 |
+| bench | runs | least (s) | most (s) | CPU-minutes |
+|---|---|---|---|---|
+| offset | 60 | 214 | 300 | 240.3 |
+| tone | 3 | 1217 | 1499 | 68.6 |
+| startup | 4 | 378 | 462 | 27.5 |
+| idle | 4 | 359 | 521 | 27.2 |
+| comparator (gisod.toml) | 3 | 67 | 248 | 7.7 |
+| comparator (core.toml) | 3 | 68 | 204 | 6.8 |
+| driver | 6 | 50 | 64 | 5.6 |
+| driver_core | 3 | 21 | 23 | 1.1 |
+| opamp, divider, stability, headroom | 127 | 0 | 6 | 1.2 |
 
-The whole sign-off run took 18.4 minutes of wall time and 86 minutes of CPU time.
+The offset row alone is 62% of the total. The next step is to let the whole-driver benches simulate
+an extraction whose parallel fingers are merged into one device each, which signoff accepts as the
+cell's own extracted netlist when it matches the schematic and holds at least half of Magic's
+capacitance. This stands open in signoff/pending.
 
 ## Testbenches
 
@@ -96,30 +132,79 @@ and the board's output filter (37.5 uH with 0.79 ohm, 7.5 nF to ground, per side
 |---|---|---|
 | idle | whole driver, inputs at the common mode, filter preset with .ic, 20 us | freq_mhz (each half), power_mw |
 | tone | whole driver, 100 kHz at 0.6 V peak differential, 10 us settling and five periods | vload_pk_v, gain, hd3_dbc, efficiency_pct |
-| offset | whole driver, inputs at the common mode, one mismatch sample, 12 us | vout_mv |
-| startup | whole driver from 0 V, VDDH first and then VDD first, no .ic | running (each order), il_peak_ma, and with VDD absent gp_below_vddh_v, gn_high_v, il_off_peak_ma |
+| offset | whole driver, inputs at the common mode, one mismatch sample, 9 us (3 us settling, 6 us average) | vout_mv |
+| startup | whole driver from 0 V, VDDH first and then VDD first, no .ic | running (each order), il_peak_ma, cm_ring_v, and with VDD absent gp_below_vddh_v, gn_high_v, il_off_peak_ma |
 | driver | bias, comparator, driver and bridge, ramp through XREF, filter and 50 ohm | nonoverlap_ns (each edge), delay_ns, skew_ns |
+| driver_core | bias and driver alone, complementary 1.8 V inputs, the bridge switches as the kit's devices | nonoverlap_ns (each edge) |
 | comparator | bias and comparator loaded by the driver, slow ramp both ways, DC sweeps | delay_ns, hysteresis_mv, swing_margin_mv |
 | stability | op-amp in its filter-divider network, comparator on Y, Middlebrook injection at Y | pm_deg, gbw_mhz |
-| headroom | integrator and comparator at the operating point, transient | sat_margin_mv |
+| headroom | integrator and comparator at the operating point, transient, device listing | sat_margin_mv |
+| opamp | op-amp closed as a follower by RST, INP at XREF, DC, one mismatch sample | offset_mv |
+| divider | filter-divider alone, DC, one mismatch sample | ratio_err_pct |
 
 The stability and headroom benches test the integrator without the switching path, so a bench servo
 (a controlled source) holds SW at its DC level there. The other benches have no controlled source. The
-post scripts in gisod_measure read the raw files that the decks write and print the figures.
+post scripts in gisod_measure read the raw files and logs that the decks write and print the figures.
+The headroom bench picks its devices by their nets from ngspice's device listing, because the
+extracted comparator does not carry the schematic's device names.
+
+## Layout
+
+The core of each half, the comparator (gisod_comp) and the gate driver (gisod_drv), is drawn in
+Magic, and so is the bias (gisod_bias), which the core's own benches need. Each cell is a Tcl script
+in layout/ that places the PDK's own device generators and wires them by hand, with the placement
+procedures shared in layout/devices.tcl. The comparator's pair is common-centroid (ABBA) with
+dummies, its cross-coupled loads are interdigitated, and its two branches mirror each other. The
+driver's two level-shifter branches and its two dead-time ramps mirror each other about the VDDH
+rail. The other half uses the same cells. The bridge, op-amp, XREF divider and filter-divider stay
+schematic.
+
+| cell | area (um2) | wiring (fF) | plot |
+|---|---|---|---|
+| gisod_comp | 1818 | 235 | doc/gisod_comp_layout.png |
+| gisod_drv | 5107 | 562 | doc/gisod_drv_layout.png |
+| gisod_bias | 373 | 46 | doc/gisod_bias_layout.png |
+
+signoff/core.toml (kind analog) checks DRC with the PDK's KLayout deck and Magic's full rules, LVS
+with netgen, and a capacitance-only extraction, and holds two rows on the drawn cells alone. In
+signoff/gisod.toml the same three cells carry their layout key, so every whole-driver bench
+simulates their extracted netlists.
 
 ## Set-up
 
-The project needs ngspice, xschem, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy and scipy,
-and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off.
-A run that ends SIGNOFF OPEN has every failure on the list of open items in signoff/pending.
+The project needs ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3
+with numpy and scipy, and `signoff`, the project's sign-off tool. Only a run whose last line reads
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list of open items
+in signoff/pending.
 
 ```
-make            # netlists every xschem leaf cell into build/xschem
-make test       # installs the Python packages and runs the measurement tests
+make                # netlists every xschem leaf cell into build/xschem
+make layout         # builds the drawn cells into build/layout with Magic
+make test           # installs the Python packages and runs the measurement tests
+make layout-png     # redraws the layout plots in doc/
+make offset-record  # 200 mismatch samples of the op-amp and divider benches, into doc/offset_record.md
 ```
 
-`make run` simulates the tone bench at the typical corner and prints its figures, and
-`signoff run signoff/gisod.toml` signs off every row at every corner (it takes minutes).
+`make run` simulates the tone bench at the typical corner and prints its figures.
+`signoff run signoff/core.toml` signs off the drawn core and `signoff run signoff/gisod.toml` every
+row of the specification at every corner. CI (.ci/run) runs both.
+
+## Ports
+
+| cell | ports, in order |
+|---|---|
+| gisod_top | VDD VDDH VSS INP INN VCM IREFA IREFB EN RST OUTP OUTN |
+| gisod_half | VDD VDDH VSS IN XREF IREF EN RST SW |
+| gisod_xref | VDDH VCM XREF VSS |
+| gisod_bias | IREF NB NC VDD VSS |
+| gisod_opamp | INP INM OUT RST NB NC VDD VSS |
+| gisod_comp | INP INM OUT OUTB NB NC VDD VSS |
+| gisod_drv | IN INB EN GP GN VDD VDDH VSS NB |
+| gisod_bridge | GP GN SW VDDH VSS |
+| gisod_fbdiv | SW IN X Y VSS |
+
+The driver takes NB from the bias of its half, because its dead time is a mirror of the bench current
+charging a MIM capacitor in the VDDH domain.
 
 ## Files
 
@@ -127,8 +212,10 @@ make test       # installs the Python packages and runs the measurement tests
 |---|---|
 | xschem/ | leaf cells: gisod_xref, gisod_bias, gisod_opamp, gisod_comp, gisod_drv, gisod_bridge, gisod_fbdiv |
 | spice/ | the levels above, gisod_half and gisod_top |
+| layout/ | Magic scripts of the drawn cells and the layout plot command |
 | benches/ | ngspice testbenches, the board models (DAC, output filter) and the whole-driver fixture |
-| gisod_measure/ | raw-file reader and measurements that the benches' post scripts run |
-| tests/ | tests of the measurements, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| gisod_measure/ | raw-file and device-listing readers and the measurements that the benches' post scripts run |
+| tools/ | the offset record's generator |
+| tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| doc/ | design review, design notes, the offset record and the layout plots |
