@@ -80,11 +80,10 @@ def lookup(table, path):
     return found[0]
 
 
-def saturation_margins(netlist, listing, instance, cell, nets):
+def saturation_margins(netlist, table, instance, cell, nets):
     """Vds - Vdsat of each MOS in one instance of a cell whose drain or source is on one of
-    the given nets. Shorted dummies are left out, and magnitudes are used because an
-    extracted device may have its drain and source exchanged."""
-    table = show_table(listing)
+    the given nets, from a show_table of the run. Shorted dummies are left out, and magnitudes
+    are used because an extracted device may have its drain and source exchanged."""
     wanted = {net.lower() for net in nets}
     devices = [device for device in subckt_mosfets(netlist, cell)
                if device.drain != device.source and {device.drain, device.source} & wanted]

@@ -7,7 +7,7 @@ import numpy as np
 from .measure import (MeasurementError, coherent_spectrum, common_mode_deviation, driver_edges,
                       differential_offset, frequency, limit_cycle_running, signed_gain,
                       supply_power, whole_cycles)
-from .devices import DeviceError, saturation_margins
+from .devices import DeviceError, saturation_margins, show_table
 from .raw import RawFileError, load_vectors
 
 LOAD_OHM = 100.0  # differential line load
@@ -155,10 +155,10 @@ def startup():
 def headroom():
     folder = _run_folder()
     netlist = (folder / "cells.spice").read_text()
-    listing = (folder / "run.log").read_text()
+    table = show_table((folder / "run.log").read_text())
     margins = {}
     for instance, cell, nets in INPUT_STAGES:
-        margins.update(saturation_margins(netlist, listing, instance, cell, nets))
+        margins.update(saturation_margins(netlist, table, instance, cell, nets))
     return [("sat_margin_mv", min(margins.values()) * 1e3)]
 
 

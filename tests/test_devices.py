@@ -36,8 +36,9 @@ def test_netlist_keeps_only_the_mosfets_of_the_cell():
 
 def test_margins_of_the_input_stages():
     netlist, listing = case_files()
-    opamp = saturation_margins(netlist, listing, *OPAMP)
-    comparator = saturation_margins(netlist, listing, *COMPARATOR)
+    table = show_table(listing)
+    opamp = saturation_margins(netlist, table, *OPAMP)
+    comparator = saturation_margins(netlist, table, *COMPARATOR)
     # xm7 drives OUT, x3 is the replica inverter and x0 a shorted dummy, so none is counted
     assert opamp == pytest.approx({"xop.xm1": 0.21, "xop.xm2": 0.15, "xop.xm3": 0.10})
     # x1 is extracted with drain and source exchanged, so its Vds is negative
@@ -66,7 +67,7 @@ def test_device_missing_from_the_listing_fails():
     netlist, listing = case_files()
     listing = listing.replace("m.xop.xm2.msky130_fd_ ", "m.xop.xm9.msky130_fd_ ")
     with pytest.raises(DeviceError, match="0 listed devices match m.xop.xm2"):
-        saturation_margins(netlist, listing, *OPAMP)
+        saturation_margins(netlist, show_table(listing), *OPAMP)
 
 
 def test_garbled_value_fails():
@@ -84,7 +85,7 @@ def test_short_row_fails():
 def test_cell_missing_from_the_netlist_fails():
     netlist, listing = case_files()
     with pytest.raises(DeviceError, match="0 definitions of gisod_drv"):
-        saturation_margins(netlist, listing, "xdrv", "gisod_drv", ("la",))
+        saturation_margins(netlist, show_table(listing), "xdrv", "gisod_drv", ("la",))
 
 
 def test_headroom_without_its_listing_fails(run_folder):
