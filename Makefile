@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff layout layout-png offset-record clean
+.PHONY: all netlists python test run signoff layout extract layout-png offset-record clean
 
 all: netlists
 
@@ -29,6 +29,20 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	HOME=$(CURDIR)/build/layout/home magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@! grep -q "^Error\|Error parsing" build/layout/$*.log || (grep "Error" build/layout/$*.log; false)
 	@test -s $@
+
+# EXTRACTION
+# Magic's flat capacitance extraction of each drawn cell, with its parallel fingers merged into one
+# instance each, is the netlist that the whole-driver benches simulate
+EXTRACTED := $(patsubst layout/%.tcl,build/extracted_merged/%.spice,$(wildcard layout/gisod_*.tcl))
+
+extract: $(EXTRACTED)
+
+build/extracted_merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl tools/merge_fingers.py
+	@mkdir -p build/extracted_merged/$*
+	cp build/layout/$*.gds build/extracted_merged/$*/
+	cd build/extracted_merged/$* && CELL=$* HOME=$(CURDIR)/build/layout/home magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 < /dev/null
+	@grep -q "^EXTRACTED $*$$" build/extracted_merged/$*/extract.log || (tail build/extracted_merged/$*/extract.log; false)
+	$(PYTHON) tools/merge_fingers.py build/extracted_merged/$*/$*.flat.spice build/xschem/$*.spice $@
 
 layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds build/layout/gisod_drv.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_comp.gds doc/gisod_comp_layout.png

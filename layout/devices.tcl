@@ -305,6 +305,20 @@ proc ports {entries} {
     }
 }
 
+# NET NAMES
+# Inner nets that the benches probe are labelled on one of their tracks, with no
+# port, so the extracted netlist carries their schematic names
+proc name_nets {entries} {
+    global spans
+    foreach {net channel} $entries {
+        lassign [dict get $spans "$channel $net"] lo hi
+        set x [expr {($lo + $hi) / 2.0}]
+        set y [track_y $channel $net]
+        box values [grid [expr {$x - 0.05}]]um [grid [expr {$y - 0.05}]]um [grid [expr {$x + 0.05}]]um [grid [expr {$y + 0.05}]]um
+        label $net c m2
+    }
+}
+
 proc finish_cell {} {
     global top
     select top cell

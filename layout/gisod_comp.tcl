@@ -258,5 +258,7 @@ ports [list \
     VDD m1 0.0 $rail_vdd \
     VSS m1 0.0 $rail_vss]
 
+name_nets {PA C1l PB C1l TAIL C1l CASC C1l LA C1u LB C1u DA C1u DB C1u}
+
 finish_cell
 quit -noprompt

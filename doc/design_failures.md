@@ -360,3 +360,50 @@ so each 1 ns step costs about twice as much. The time step stays at 1 ns. The of
 On the two ss_cold samples of that run, the 3 to 9 us window read -7.93 and 3.49 mV against -7.88
 and 2.83 mV from the 6 to 12 us window, within the 1.4 mV by which two windows of the same run
 already differ.
+
+## CI over its run-time budget
+The clean-clone CI run of commit b4f7226 took 386 CPU-minutes against 240, and the offset row alone
+took 240 of them. Two causes sat in every whole-driver run. The extraction wrote each finger and
+dummy as its own instance, and ngspice used its default sparse solver. On one tt offset sample over
+3 us, the per-finger netlist took 62 s of CPU, the same layout with its fingers merged took 37 s,
+and the merged netlist with KLU took 29 s.
+
+`make extract` now runs Magic's flat capacitance extraction on each drawn cell and merges parallel
+fingers into one instance with m and mult set to their count (tools/merge_fingers.py). The kit scales
+mismatch with 1/sqrt(l w mult), so a merged pair keeps the scatter of its fingers. Junction areas are
+averaged after drain and source are lined up, and only dummies with all four terminals on one net
+are dropped. The merged netlists hold the same capacitance as signoff's own extraction (562, 235 and
+46 fF for the driver, comparator and bias). gisod.toml points each drawn cell's `extracted` key at
+them and sets `klu`. signoff/core.toml still simulates signoff's own per-finger extraction.
+
+The two netlists agree once the time step is small. Without mismatch, the tt offset deck read
+2.2137 MHz per-finger and 2.2010 MHz merged at a 1 ns step, and 2.2150 MHz for both at 0.25 ns
+(limit-cycle crossings of OUTP between 1 and 3 us, runs by hand outside CI). The 0.6% at 1 ns is the
+step's own error, which the issue's step sweep already showed. An extracted ss_cold offset run with 4
+samples then took 72 s of CPU a sample, against 214 to 300 s in the run that missed the budget.
+
+The comparator and headroom benches probe the comparator's inner nets (PA, PB, LA, LB, TAIL, CASC),
+which Magic names by position unless they carry a label. The comparator's script now labels those
+nets, and DA and DB, on one of their metal 2 tracks, with no port.
+
+## Phase margin at fast transistors with high-sheet resistors
+At the crossed corners (see the note Crossed corners) the stability bench reads 43.1 degrees at ff, 85 C,
+1.98 V with res and cap high, and 39.0 degrees with res high and cap low, against the 45 degree row.
+At ff_hot (res and cap low) it reads 54.6. The resistor corner moves it. Scaling only the nulling
+resistor Rz by 1.25 at ff_hot gives 39.9 degrees and 105 MHz, while the same scaling of the load and
+second-stage degeneration raises the margin to 56 to 58 degrees. Rz sets a zero below the crossover,
+and above it the gain rises with Rz while the two poles beyond it stay put, so the crossover moves
+out onto them. Three attempts, each on the stability decks of the six corners (runs by hand):
+
+1. Rz from 6 to 28 um and Cc from 10 to 26 um square. Nothing holds both 45 degrees at ff with res
+   high and cap low and 60 MHz at ff, 85 C, 1.62 V with res and cap low (ff_hot_low). The nearest are
+   Rz 20 um with Cc 19 um (45 degrees, 57 MHz) and Rz 24 um with Cc 19 um (40 degrees, 61 MHz).
+2. First-stage tail 1.5 and 2 times wider with Rz 22 and 20 um: ff_hot_low reaches 70 to 76 MHz, but
+   the worst case stays at 38 to 39 degrees.
+3. Second stage 1.5 times wider with three more degeneration units: the crossover rises with it, and
+   the worst case falls to 32 to 40 degrees for Rz of 20 to 24 um.
+
+A compensation resistor that tracks the second stage, such as a triode device biased from it, or
+cascode compensation, would take the resistor corner out of the crossover. The op-amp stays as it is,
+the locked corners keep 54.6 degrees or more, and the crossed case stays open in signoff/pending.
+The whole loop still idles at 1.874 MHz at ff_hot_highrc on the extracted core.
