@@ -191,7 +191,9 @@ files. These findings and their fixes are in the design.
        the logic benches and the faults add about 55 more.
      - risks CI time
      - The budget is kept in CPU-minutes against 240, and the README's run-time table gives both
-       wall and CPU time from one whole run.
+       wall and CPU time from one whole run. The whole-driver benches simulate the drawn cells with
+       their parallel fingers merged and solve with KLU, which brought the whole run from 386 to
+       157 CPU-minutes.
      - the README's run-time table
    * - R19
      - A model whose switch ignores EN and whose integrator ignores RST oscillates from time zero,

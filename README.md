@@ -22,56 +22,56 @@ Half A inverts INN onto OUTP and half B inverts INP onto OUTN, so V(LOADP) - V(L
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit b4f7226 (the
-configuration and circuits that this README describes; the headroom bench was changed after it, see
-below). In that run the comparator, the driver and the bias are simulated from their extracted
-layouts (capacitance only), and the op-amp, bridge, XREF divider and filter-divider from their
-schematics, with junction areas. The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V,
-4.5 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a figure is
-printed for each half or each edge, the worst is shown.
+Every figure below comes from one whole run of .ci/run on a clean clone of commit c69ea50. In that
+run the comparator, the driver and the bias are simulated from their extracted layouts (capacitance
+only, parallel fingers merged, see Layout), and the op-amp, bridge, XREF divider and filter-divider
+from their schematics, with junction areas. The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold
+(1.62 V, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a
+figure is printed for each half or each edge, the worst is shown.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.035 | 2.944 | met |
 | closed-loop gain (V/V) | 4.85 to 5.15 | 4.974 | 5.058 | 4.907 | met |
-| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.0 | -49.8 | -59.7 | met |
-| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.165 | 1.733 | 2.674 | met |
+| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.8 | -49.8 | -59.8 | met |
+| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.163 | 1.732 | 2.671 to 2.675 | met |
 | efficiency at full power (%) | at least 70 at tt | 85.7 | | | met |
-| idle power (mW) | at most 15 at tt | 3.41 | | | met |
-| non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.58 to 3.68 | met |
+| idle power (mW) | at most 15 at tt | 3.38 | | | met |
+| non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.57 to 3.67 | met |
 | driver skew (ns, stretch), extracted core | under 0.5 | 0.105 | 0.109 | 0.121 | met |
 | integrator phase margin (deg) | at least 45 | 61.6 | 60.3 | 54.6 | met |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -24.6 | -25.0 | -26.6 | met |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -22.2 | -22.0 | -23.4 | met |
 | start-up in both orders (flag) | 1 | 1 | 1 | 1 | met |
 
-The offset samples have a sigma of 7.8 to 8.5 mV and a mean within 1.5 mV. The model, the sequencer
-and its flow are not built yet, so their rows are open in signoff/pending.
+The offset samples have a sigma of 6.9 to 7.2 mV and a mean of -1.1 to -1.7 mV. The model, the
+sequencer and its flow are not built yet, so their rows are open in signoff/pending. The signoff
+table marks each row "met on the schematic", because the blocks that stay schematic (above) are in
+every whole-driver run.
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | -2.20 | ss_cold |
+| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 3.09 | ff_hot |
 | filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | ss_cold |
 | op-amp unity loop-gain frequency (MHz) | at least 60 | 86.1 | tt |
 | comparator hysteresis (mV) | at most 1 | 0.002 | ff_hot |
 | comparator swing margin at the replica inverters (mV) | at least 100 | 249 | ss_cold |
+| input-stage saturation margin, ss, -40 C, 1.62 V, VDDH 5.5 V (mV) | at least 50 | 77.5 | |
 | GP below VDDH with VDD absent (V) | at most 0.3 | 6e-5 | ff_hot |
 | GN with VDD absent (V) | at most 0.3 | 2e-5 | ff_hot |
 | inductor current with VDD absent (mA) | at most 1 | 0.0016 | ff_hot |
 | non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 4.55 to 4.70 | |
-| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.742 | |
+| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.744 | |
 | start-up at that supply pair (flag) | 1 | 1 | |
 | non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 3.44 to 3.51 | |
 | non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 4.21 to 4.39 | |
 
-In that run the input-stage headroom row could not run, because its bench read device parameters
-through schematic names that the extracted comparator does not carry. The bench now picks the devices
-by their nets, and `signoff sim signoff/gisod.toml headroom --corner ss_cold` on the commit that changed it reads
-77.5 mV (at least 50) at ss_cold with VDDH 5.5 V, the op-amp's M1 being the worst device and the
-extracted comparator's least 91.1 mV.
+The op-amp's M1 is the worst input-stage device for the saturation margin, and the extracted
+comparator's least is 91.1 mV.
 
-The drawn core, in the same run of signoff/core.toml (extracted, each edge):
+The drawn core, in the same run of signoff/core.toml (signoff's own per-finger extraction, each
+edge):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -86,6 +86,16 @@ The offset record (`make offset-record`, doc/offset_record.md) runs 200 samples 
 divider benches at each corner on the schematic and predicts a differential 3 sigma of 22 to 24 mV at
 the load.
 
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at four crossings of the specification's ranges
+(slow and cold at high supply, fast and hot at low supply, and each extreme with the passives at the
+other end), by the configuration tools/crossed_corners.toml. Every block works there. The integrator's
+phase margin reads 43.1 degrees at ff, 85 C, 1.98 V with resistors and capacitors high (39.0 degrees
+with resistors high and capacitors low) against the 45 degree row, because the op-amp's nulling
+resistor sets both its crossover and its margin. This stays open in signoff/pending, with three
+recorded attempts in the design notes, and the note Crossed corners in doc/ has the table.
+
 ## Planted faults
 
 | fault | configuration | caught by |
@@ -97,30 +107,30 @@ Both were caught in the run above.
 
 ## Run time
 
-The whole of .ci/run on a clean clone took 53.4 minutes of wall time and 386 CPU-minutes on 8
-cores (/usr/bin/time), against a budget of 240 CPU-minutes, so the budget is not met. The first
-cut's run, quoted at 86 CPU-minutes, in fact took about 145, as its own run times add up to. With the
-core extracted, every finger and dummy of the drawn cells is its own device (the driver's 62
-schematic devices become 101), and each 1 ns step of a whole-driver run costs about twice as much.
-The time step stays at 1 ns, and the offset run was cut from 12 to 9 us. Per bench, from the run
-folders' times with eight runs sharing the machine:
+The whole of .ci/run on a clean clone took 157 CPU-minutes (9357 s user and 63 s system, /usr/bin/time)
+and 29.6 minutes of wall time, against a budget of 240 CPU-minutes. Other work shared the 8 cores
+during that run (a load average near 11), so the wall time is longer than CI alone would take.
+The earlier run of commit b4f7226 took 386 CPU-minutes, because its whole-driver benches simulated
+one instance for every drawn finger and dummy with ngspice's default sparse solver. The benches now
+simulate the drawn cells with their fingers merged (`make extract`) and solve with KLU, which took one
+tt offset run over 3 us from 62 to 29 s of CPU. The time step stays at 1 ns. Per bench, from each run
+folder's wall time (tools/run_times.py), which overstates CPU time where more runs than cores shared
+the machine:
 
-| bench | runs | least (s) | most (s) | CPU-minutes |
+| bench | runs | least (s) | most (s) | minutes |
 |---|---|---|---|---|
-| offset | 60 | 214 | 300 | 240.3 |
-| tone | 3 | 1217 | 1499 | 68.6 |
-| startup | 4 | 378 | 462 | 27.5 |
-| idle | 4 | 359 | 521 | 27.2 |
-| comparator (gisod.toml) | 3 | 67 | 248 | 7.7 |
-| comparator (core.toml) | 3 | 68 | 204 | 6.8 |
-| driver | 6 | 50 | 64 | 5.6 |
-| driver_core | 3 | 21 | 23 | 1.1 |
-| opamp, divider, stability, headroom | 127 | 0 | 6 | 1.2 |
+| offset | 60 | 85 | 193 | 141.4 |
+| tone | 3 | 594 | 753 | 34.4 |
+| startup | 4 | 168 | 206 | 12.9 |
+| idle | 4 | 149 | 177 | 10.7 |
+| comparator (gisod.toml) | 3 | 94 | 97 | 4.8 |
+| comparator (core.toml) | 3 | 53 | 121 | 4.6 |
+| driver | 6 | 21 | 23 | 2.2 |
+| driver_core | 3 | 15 | 15 | 0.7 |
+| opamp, divider, stability, headroom | 124 | 0 | 3 | 0.8 |
 
-The offset row alone is 62% of the total. The next step is to let the whole-driver benches simulate
-an extraction whose parallel fingers are merged into one device each, which signoff accepts as the
-cell's own extracted netlist when it matches the schematic and holds at least half of Magic's
-capacitance. This stands open in signoff/pending.
+The offset row is still the largest term. The model, the sequencer, its flow and their benches are
+not in this run.
 
 ## Testbenches
 
@@ -168,7 +178,15 @@ schematic.
 signoff/core.toml (kind analog) checks DRC with the PDK's KLayout deck and Magic's full rules, LVS
 with netgen, and a capacitance-only extraction, and holds two rows on the drawn cells alone. In
 signoff/gisod.toml the same three cells carry their layout key, so every whole-driver bench
-simulates their extracted netlists.
+simulates their extracted netlists. There each cell's `extracted` key names the netlist that
+`make extract` writes into build/extracted_merged: Magic's flat capacitance-only extraction with the
+parallel fingers of each device merged into one instance (tools/merge_fingers.py). m and mult carry
+the finger count, so the kit's mismatch, which scales with 1/sqrt(l w mult), is that of the whole
+device, and only dummies with all four terminals on one net are dropped. The merged netlists hold the
+same capacitance as signoff's own extraction, and signoff checks that they match the schematic. At a
+0.25 ns step both read 2.2150 MHz on the tt offset deck without mismatch (runs by hand, recorded in the design notes under "CI over its run-time budget").
+The comparator's inner nets that benches probe (PA, PB, LA, LB, TAIL, CASC, DA, DB) are labelled in
+its layout, so the extraction keeps their names.
 
 ## Set-up
 
@@ -180,6 +198,7 @@ in signoff/pending.
 ```
 make                # netlists every xschem leaf cell into build/xschem
 make layout         # builds the drawn cells into build/layout with Magic
+make extract        # extracts them with their fingers merged, into build/extracted_merged
 make test           # installs the Python packages and runs the measurement tests
 make layout-png     # redraws the layout plots in doc/
 make offset-record  # 200 mismatch samples of the op-amp and divider benches, into doc/offset_record.md
@@ -215,7 +234,7 @@ charging a MIM capacitor in the VDDH domain.
 | layout/ | Magic scripts of the drawn cells and the layout plot command |
 | benches/ | ngspice testbenches, the board models (DAC, output filter) and the whole-driver fixture |
 | gisod_measure/ | raw-file and device-listing readers and the measurements that the benches' post scripts run |
-| tools/ | the offset record's generator |
+| tools/ | the offset record's generator, the finger merge, the run-time table and the crossed-corner configuration |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| doc/ | design review, design notes, the offset record and the layout plots |
+| doc/ | design review, design notes, the offset record, the crossed corners and the layout plots |
