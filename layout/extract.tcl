@@ -10,7 +10,6 @@ select top cell
 expand
 
 # FLATTEN
-# A flat copy keeps the coupling between wires and the devices under them
 flatten ${cell}_flat
 load ${cell}_flat
 select top cell
