@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff layout extract layout-png offset-record clean
+.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep clean
 
 all: netlists
 
@@ -43,6 +43,15 @@ build/extracted_merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/e
 	cd build/extracted_merged/$* && CELL=$* HOME=$(CURDIR)/build/layout/home magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 < /dev/null
 	@grep -q "^EXTRACTED $*$$" build/extracted_merged/$*/extract.log || (tail build/extracted_merged/$*/extract.log; false)
 	$(PYTHON) tools/merge_fingers.py build/extracted_merged/$*/$*.flat.spice build/xschem/$*.spice $@
+
+# MODEL
+# OpenVAF compiles the Verilog-A half for ngspice's OSDI interface
+model: build/model/gisod_half.osdi
+
+build/model/gisod_half.osdi: model/gisod_half.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
 
 layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds build/layout/gisod_drv.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_comp.gds doc/gisod_comp_layout.png

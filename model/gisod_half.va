@@ -1,0 +1,79 @@
+// Behavioural model of one GISOD half, written as its equations and continuous in time.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Smooth ramp, about max(z, 0) with a rounded knee of width scale
+`define SOFTPLUS(z, scale) ((z) > 0 ? (z) + (scale)*ln(1 + exp(-(z)/(scale))) : (scale)*ln(1 + exp((z)/(scale))))
+
+module gisod_half(VDD, VDDH, VSS, IN, XREF, EN, RST, SW);
+    inout VDD, VDDH, VSS, IN, XREF, EN, RST, SW;
+    electrical VDD, VDDH, VSS, IN, XREF, EN, RST, SW;
+    electrical x, y, p, opamp_state, comp_state;
+
+    // FILTER-DIVIDER
+    parameter real rf1 = 73.7e3 from (0:inf);          // SW to the pole node
+    parameter real rf2 = 73.7e3 from (0:inf);          // pole node to the virtual ground X
+    parameter real rin = 29.0e3 from (0:inf);          // IN to X
+    parameter real cpole = 10.9e-12 from (0:inf);      // pole node to VSS
+    parameter real cint = 2.45e-12 from (0:inf);       // X to Y
+
+    // OP-AMP
+    parameter real gain_db = 74.0 from (0:inf);        // DC gain
+    parameter real gbw = 86e6 from (0:inf);            // gain-bandwidth product, Hz
+    parameter real out_margin = 0.1 from [0:inf);      // output swing limit from each rail
+
+    // COMPARATOR, DRIVER AND BRIDGE
+    parameter real comp_scale = 1e-3 from (0:inf);     // tanh input scale, V
+    parameter real delay = 8e-9 from (0:inf);          // effective loop delay, the delay pole's time constant
+    parameter real ron_high = 2.5 from (0:inf);        // high-side on-resistance
+    parameter real ron_low = 2.5 from (0:inf);         // low-side on-resistance
+
+    // CONTROL
+    parameter real control_scale = 0.02 from (0:inf);  // tanh width of the EN and RST thresholds, V
+    parameter real rst_ron = 1e3 from (0:inf);         // RST switch across the integrating capacitor
+
+    real a0, tau, g_norm, g_clamp, top, bottom, drive;
+    real enable, reset, high_share;
+
+    analog begin
+        a0 = pow(10, gain_db/20);
+        tau = a0/(`M_TWO_PI*gbw);
+        g_norm = 1e-3;
+        g_clamp = 1e7*g_norm;
+        top = V(VDD, VSS) - out_margin;
+        bottom = out_margin;
+
+        // FILTER-DIVIDER
+        I(SW, p) <+ V(SW, p)/rf1;
+        I(p, VSS) <+ cpole*ddt(V(p, VSS));
+        I(p, x) <+ V(p, x)/rf2;
+        I(IN, x) <+ V(IN, x)/rin;
+        I(x, y) <+ cint*ddt(V(x, y));
+
+        // OP-AMP
+        // One pole, its state in volts above VSS. The clamp conductance is 1e7 times the state's own,
+        // so a wound-up state stays within millivolts of the rail and recovers at once.
+        drive = V(XREF, VSS) + a0*V(XREF, x);
+        I(opamp_state, VSS) <+ g_norm*(V(opamp_state, VSS) - drive);
+        I(opamp_state, VSS) <+ g_norm*tau*ddt(V(opamp_state, VSS));
+        I(opamp_state, VSS) <+ g_clamp*(`SOFTPLUS(V(opamp_state, VSS) - top, 0.01)
+                                        - `SOFTPLUS(bottom - V(opamp_state, VSS), 0.01));
+        I(y, VSS) <+ (V(y, VSS) - V(opamp_state, VSS))/10.0;
+
+        // RST
+        reset = 0.5*(1 + tanh((V(RST, VSS) - 0.5*V(VDD, VSS))/control_scale));
+        I(x, y) <+ reset*V(x, y)/rst_ron;
+
+        // COMPARATOR AND DELAY POLE
+        I(comp_state, VSS) <+ g_norm*(V(comp_state, VSS) - tanh(V(y, XREF)/comp_scale));
+        I(comp_state, VSS) <+ g_norm*delay*ddt(V(comp_state, VSS));
+
+        // BRIDGE
+        // EN low takes both conductances to zero, so SW is high impedance
+        enable = 0.5*(1 + tanh((V(EN, VSS) - 0.5*V(VDD, VSS))/control_scale));
+        high_share = 0.5*(1 + V(comp_state, VSS));
+        I(VDDH, SW) <+ enable*high_share*V(VDDH, SW)/ron_high;
+        I(SW, VSS) <+ enable*(1 - high_share)*V(SW, VSS)/ron_low;
+    end
+endmodule
