@@ -53,6 +53,12 @@ build/model/gisod_half.osdi: model/gisod_half.va
 	openvaf $< -o $@
 	@test -s $@
 
+# Model HD3 from 35 to 150 kHz at the three corners, from a fresh characterisation at each,
+# into doc/hd3_sweep.md and doc/hd3_sweep.png
+hd3-sweep: netlists layout extract model
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/hd3_sweep.py
+
 layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds build/layout/gisod_drv.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_comp.gds doc/gisod_comp_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_bias.gds doc/gisod_bias_layout.png
