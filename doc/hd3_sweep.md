@@ -1,0 +1,34 @@
+# HD3 sweep on the model
+
+Made by `make hd3-sweep` (tools/hd3_sweep.py), which characterises the blocks at each corner with `signoff sim signoff/gisod.toml model --out build/signoff/hd3_sweep` and then runs two Verilog-A halves (model/gisod_half.va) with the bench LC filter and the 100 ohm line. The DAC drives 0.6 V peak differential at every tone, and HD3 is read at the load over five tone periods after 10 us, as on the tone bench. Every figure here comes from the model or from the describing function, except the transistor idle frequency, which is the model bench's short idle run on the schematic with the extracted core.
+
+A point above the specification's limit (-45 dBc at tt, -40 dBc at the other corners) is marked **over**.
+
+## Model against the describing function
+
+| corner | model idle (MHz) | transistor idle (MHz) | error (%) | DF idle (MHz) | model HD3 at 100 kHz (dBc) | DF HD3 at 100 kHz (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 2.142 | 2.163 | 0.99 | 2.228 | -58.4 | -61.6 |
+| ss_cold | 1.752 | 1.735 | 0.94 | 1.812 | -51.4 | -57.7 |
+| ff_hot | 2.660 | 2.671 | 0.51 | 2.774 | -64.3 | -65.1 |
+
+## Sweep
+
+| tone (kHz) | tt model (dBc) | tt DF (dBc) | ss_cold model (dBc) | ss_cold DF (dBc) | ff_hot model (dBc) | ff_hot DF (dBc) |
+|---|---|---|---|---|---|---|
+| 35 | -72.0 | -67.9 | -67.1 | -64.0 | -78.2 | -71.4 |
+| 50 | -67.1 | -64.9 | -61.2 | -61.1 | -72.8 | -68.5 |
+| 70 | -62.4 | -62.7 | -56.1 | -58.8 | -68.2 | -66.2 |
+| 100 | -58.4 | -61.6 | -51.4 | -57.7 | -64.3 | -65.1 |
+| 125 | -56.1 | -61.9 | -48.0 | -58.0 | -62.5 | -65.4 |
+| 150 | -53.8 | -62.6 | -46.5 | -58.8 | -60.2 | -66.2 |
+
+## Parameters
+
+| corner | tau_g (ns) | loop delay (ns) | op-amp GBW (MHz) | load at 100 kHz (V peak differential) | gain at 100 kHz |
+|---|---|---|---|---|---|
+| tt | 387.4 | 10.65 | 66.9 | 2.979 | 4.964 |
+| ss_cold | 465.1 | 13.92 | 64.1 | 3.020 | 5.033 |
+| ff_hot | 310.1 | 8.20 | 69.4 | 2.943 | 4.904 |
+
+Points over the limit: none.
