@@ -81,10 +81,11 @@ meas ac aol_im_2meg find aol_im at=2e6
 * PATH FROM SW TO Y
 alter @vinj[acmag] = 0
 alter @vswac[acmag] = 1
-ac lin 4 1.5meg 3meg
+ac lin 8 1meg 4.5meg
 let path_re = real(v(y)/v(sw))
 let path_im = imag(v(y)/v(sw))
 print path_re[0] path_im[0] path_re[1] path_im[1] path_re[2] path_im[2] path_re[3] path_im[3]
+print path_re[4] path_im[4] path_re[5] path_im[5] path_re[6] path_im[6] path_re[7] path_im[7]
 alter @vswac[acmag] = 0
 
 * OP-AMP LOOP IN ITS NETWORK

@@ -17,13 +17,12 @@ from gisod_measure.describing import (first_order_loop, hd3_dbc, lc_transfer,  #
                                       limit_cycle_frequency)
 from gisod_measure.measure import MeasurementError, coherent_spectrum, signed_gain  # noqa: E402
 from gisod_measure.raw import RawFileError  # noqa: E402
-from model_bench import DAC_OHM, BenchError, model_card, run_model  # noqa: E402
+from model_bench import DAC_OHM, DAC_PK, BenchError, model_card, run_model  # noqa: E402
 
 CONFIG = "signoff/gisod.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VDDH = {"tt": 5.0, "ss_cold": 4.5, "ff_hot": 5.5}
 TONES_KHZ = [35, 50, 70, 100, 125, 150]
-DAC_PK = 0.3            # per side, 0.6 V peak differential
 SETTLING = 10e-6
 PERIODS = 5
 LIMIT_DBC = {"tt": -45.0, "ss_cold": -40.0, "ff_hot": -40.0}
@@ -100,6 +99,15 @@ def write_table(path, results, out):
              "extracted core.", "",
              "A point above the specification's limit (-45 dBc at tt, -40 dBc at the other "
              "corners) is marked **over**.", "",
+             "The describing-function (DF) figures use the same parameters. The idle frequency is "
+             "where the integrator, the op-amp's pole, the filter-divider's pole and the loop "
+             "delay reach -180 degrees (Design of a Switching xDSL Line Driver in a Submicron "
+             "High Voltage Technology, section 3.2.5). HD3 follows the first-order loop of "
+             "section 3.3.1 (equation 3.46), with the series summed numerically because G(s) "
+             "here holds a delay, and with the carrier held at the DF idle frequency. The LC "
+             "filter's loss at the third harmonic is added, so both columns are at the load. "
+             "Summing the series also corrects the sign of the x term of B5 in the thesis, so the "
+             "184 of its equation 3.58 reads 56.", "",
              "## Model against the describing function", "",
              "| corner | model idle (MHz) | transistor idle (MHz) | error (%) | DF idle (MHz) "
              "| model HD3 at 100 kHz (dBc) | DF HD3 at 100 kHz (dBc) |",

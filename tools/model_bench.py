@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gisod_measure.describing import first_order_loop, limit_cycle_frequency, prediction  # noqa: E402
+from gisod_measure.describing import (first_order_loop, limit_cycle_frequency,  # noqa: E402
+                                      prediction)
 from gisod_measure.measure import MeasurementError, frequency  # noqa: E402
 from gisod_measure.model import (carrier_gbw, divider_elements, frequency_error_pct,  # noqa: E402
                                  loop_delay, path_lag, printed)
@@ -22,13 +23,13 @@ MODEL_SOURCE = ROOT / "model" / "gisod_half.va"
 MODEL_OSDI = ROOT / "build" / "model" / "gisod_half.osdi"
 
 CARRIER_HZ = 2e6        # where the op-amp's lag is read
-PATH_HZ = [1.5e6, 2e6, 2.5e6, 3e6]   # the blocks deck's SW-to-Y points
+PATH_HZ = [1e6 + 0.5e6 * index for index in range(8)]   # the blocks deck's SW-to-Y points
 DIVIDER_AC_HZ = 1e6
 IDLE_STOP = 8e-6        # short transistor idle run
 IDLE_WINDOW = (2e-6, 8e-6)
 MIN_CYCLES = 5
-VCM = 0.9
 DAC_OHM = 1e3
+DAC_PK = 0.3           # per side at full scale, for the describing function
 
 
 class BenchError(RuntimeError):
@@ -150,8 +151,9 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         vddh = float(os.environ["SIGNOFF_VDDH"])
-    except KeyError as missing:
-        print(f"model bench: FAILED: {missing} is not set; signoff runs this bench", file=sys.stderr)
+    except (KeyError, ValueError) as missing:
+        print(f"model bench: FAILED: {missing}; signoff sets SIGNOFF_DIR, _HEADER, _NETLIST and "
+              f"_VDDH", file=sys.stderr)
         return 1
 
     try:
@@ -191,7 +193,7 @@ def main():
         errors = [frequency_error_pct(m, t) for m, t in zip(model, transistors)]
 
         # DESCRIBING FUNCTION
-        swing = divider.rf / (divider.rin + DAC_OHM) * 0.3 / (vddh / 2)
+        swing = divider.rf / (divider.rin + DAC_OHM) * DAC_PK / (vddh / 2)
         df_freq, df_hd3 = prediction(divider.tau_g, effective, gbw, swing)
     except (BenchError, MeasurementError, RawFileError, OSError, ValueError) as error:
         print(f"model bench: FAILED: {error}", file=sys.stderr)
