@@ -4,6 +4,8 @@ Made by `make hd3-sweep` (tools/hd3_sweep.py), which characterises the blocks at
 
 A point above the specification's limit (-45 dBc at tt, -40 dBc at the other corners) is marked **over**.
 
+The describing-function (DF) figures use the same parameters. The idle frequency is where the integrator, the op-amp's pole, the filter-divider's pole and the loop delay reach -180 degrees (Design of a Switching xDSL Line Driver in a Submicron High Voltage Technology, section 3.2.5). HD3 follows the first-order loop of section 3.3.1 (equation 3.46), with the series summed numerically because G(s) here holds a delay, and with the carrier held at the DF idle frequency. The LC filter's loss at the third harmonic is added, so both columns are at the load. Summing the series also corrects the sign of the x term of B5 in the thesis, so the 184 of its equation 3.58 reads 56.
+
 ## Model against the describing function
 
 | corner | model idle (MHz) | transistor idle (MHz) | error (%) | DF idle (MHz) | model HD3 at 100 kHz (dBc) | DF HD3 at 100 kHz (dBc) |
