@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep clean
+.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep logic flow clean
 
 all: netlists
 
@@ -52,6 +52,19 @@ build/model/gisod_half.osdi: model/gisod_half.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 	@test -s $@
+
+# LOGIC
+# The sequencer's bench compiles the RTL and the model afresh in its own run folder
+logic:
+	$(PYTHON) tools/logic_bench.py
+
+# The stock OpenROAD flow on gisod_seq; its own lvs target fails as installed and is not made
+FLOW_REPORT := build/flow/reports/sky130hd/gisod_seq/base/6_drc.lyrdb
+
+flow: $(FLOW_REPORT)
+
+$(FLOW_REPORT): rtl/gisod_seq.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	flow/run.sh
 
 layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds build/layout/gisod_drv.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_comp.gds doc/gisod_comp_layout.png

@@ -26,7 +26,9 @@ module gisod_seq #(
 
     // RESET SYNCHRONISER
     logic [1:0] reset_sync;
-    logic       reset_n;
+    /* verilator lint_off SYNCASYNCNET */
+    logic       reset_n;  // also data of the RST flop
+    /* verilator lint_on SYNCASYNCNET */
 
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) reset_sync <= 2'b00;
@@ -91,14 +93,18 @@ module gisod_seq #(
             state <= IDLE;
             count <= '0;
             EN    <= 1'b0;
-            RST   <= 1'b1;
             READY <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
             EN    <= (state_next == SETTLE) || (state_next == ON);
-            RST   <= (state_next == IDLE);
             READY <= (state_next == ON);
         end
+
+    // A reset drops EN at once but sets RST only at the next clock edge, so that RST never
+    // rises while EN is still high
+    always_ff @(posedge CLK)
+        if (!reset_n) RST <= 1'b1;
+        else RST <= (state_next == IDLE);
 
 endmodule
