@@ -7,7 +7,7 @@ from .raw import load_vectors
 
 # SEQUENCER TIMING
 # The bench holds gisod_seq to these counts of its clock, whatever the RTL's own parameters say
-SETTLE_CYCLES = 2048  # EN high to READY high
+SETTLE_CYCLES = 512  # EN high to READY high
 FEW_CYCLES = (2, 8)  # RST low to EN high, and EN low to RST high
 SYNC_CYCLES = (1, 4)  # TX_EN edge to the outputs, through the synchroniser
 

@@ -3,7 +3,7 @@
 
 module gisod_seq #(
     parameter int unsigned START_CYCLES  = 4,     // RST low to EN high
-    parameter int unsigned SETTLE_CYCLES = 2048,  // EN high to READY high, 40.96 us at 50 MHz
+    parameter int unsigned SETTLE_CYCLES = 512,   // EN high to READY high, 10.24 us at 50 MHz
     parameter int unsigned STOP_CYCLES   = 4      // EN low to RST high
 ) (
     input  logic CLK,
