@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep logic flow clean
+.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep logic logic-png logic-settling flow clean
 
 all: netlists
 
@@ -57,6 +57,14 @@ build/model/gisod_half.osdi: model/gisod_half.va
 # The sequencer's bench compiles the RTL and the model afresh in its own run folder
 logic:
 	$(PYTHON) tools/logic_bench.py
+
+# The model's start-up from its first enable, which the READY count covers
+logic-settling: model
+	$(PYTHON) tools/logic_settling.py
+
+# The transmit burst of the 50 MHz run, from 4 us to 34 us
+logic-png: logic
+	$(PYTHON) tools/plot_logic.py build/logic/run/logic_50mhz.raw doc/sequencer_burst.png 4 34
 
 # The stock OpenROAD flow on gisod_seq; its own lvs target fails as installed and is not made
 FLOW_REPORT := build/flow/reports/sky130hd/gisod_seq/base/6_drc.lyrdb

@@ -238,3 +238,34 @@ def reset_unknowns(log):
         raise SequenceError("the reset test printed no single count of unknown outputs, "
                             "or did not reach its end")
     return int(found[0])
+
+
+# START-UP OF THE MODEL
+def start_up(time, sw, vddh, enable_at, tolerance=0.02, final_periods=20):
+    """Delay to the first SW edge after EN, and the time after EN from which every period
+    lies within tolerance of the final one."""
+    edges = switch_edges(time, sw, vddh)
+    edges = edges[edges > enable_at]
+    rises = edges[::2]
+    if rises.size < final_periods + 2:
+        raise SequenceError(f"SW makes only {rises.size} cycles after EN")
+    periods = np.diff(rises)
+    final = np.median(periods[-final_periods:])
+    off = np.flatnonzero(np.abs(periods / final - 1) > tolerance)
+    settled = rises[off[-1] + 1] if off.size else rises[0]
+    return edges[0] - enable_at, settled - enable_at, final
+
+
+def ring_time_constant(time, common_mode, start, window=4e-6):
+    """Decay time constant of the largest deviation of the common mode, window by window."""
+    stops = np.arange(start + window, time[-1] + 1e-12, window)
+    if stops.size < 3:
+        raise SequenceError("the run is too short to fit the ring's decay")
+    peaks = np.array([np.abs(common_mode[(time >= stop - window) & (time < stop)]).max()
+                      for stop in stops])
+    if np.any(peaks <= 0):
+        raise SequenceError("the common mode does not ring")
+    slope = np.polyfit(stops - window / 2, np.log(peaks), 1)[0]
+    if slope >= 0:
+        raise SequenceError("the ring does not decay")
+    return -1 / slope

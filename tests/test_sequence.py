@@ -4,7 +4,8 @@ from conftest import write_raw
 
 from gisod_measure.raw import RawFileError
 from gisod_measure.sequence import (SETTLE_CYCLES, Case, SequenceError, check_run,
-                                    check_sequence, reset_unknowns, switch_edges)
+                                    check_sequence, reset_unknowns, ring_time_constant, start_up,
+                                    switch_edges)
 
 VDD, VDDH = 1.8, 5.0
 PERIOD = 20e-9
@@ -152,3 +153,45 @@ def test_reset_count():
         reset_unknowns(log + "reset_unknowns = 0\n")
     with pytest.raises(SequenceError):
         reset_unknowns("reset_unknowns = x\n$finish called\n")
+
+
+# START-UP FIGURES
+def square_from(time, rises, vddh=VDDH):
+    """High for the first half of each period that starts at a rise."""
+    index = np.searchsorted(rises, time, side="right") - 1
+    inside = index >= 0
+    start = rises[np.clip(index, 0, None)]
+    length = np.diff(rises, append=rises[-1] + (rises[-1] - rises[-2]))[np.clip(index, 0, None)]
+    return np.where(inside & (time - start < length / 2), vddh, 0.0)
+
+
+def test_start_up_known_answer():
+    # Periods shrink from 600 to 400 ns over the first ten cycles after EN at 1 us
+    periods = np.concatenate((np.linspace(600e-9, 400e-9, 10), np.full(60, 400e-9)))
+    rises = 1.3e-6 + np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.arange(0.0, rises[-1], 1e-9)
+    first, settled, period = start_up(time, square_from(time, rises), VDDH, 1e-6)
+    assert first == pytest.approx(0.3e-6, abs=2e-9)
+    assert period == pytest.approx(400e-9, abs=2e-9)
+    # The ninth period, 422 ns, is the last more than 2% above 400 ns
+    assert settled == pytest.approx(rises[9] - 1e-6, abs=2e-9)
+
+
+def test_start_up_without_switching_fails():
+    time = np.arange(0.0, 10e-6, 1e-9)
+    with pytest.raises(SequenceError):
+        start_up(time, np.full_like(time, 2.5), VDDH, 1e-6)
+
+
+def test_ring_time_constant_known_answer():
+    time = np.arange(0.0, 100e-6, 2e-9)
+    ring = 1.5 * np.exp(-time / 40e-6) * np.sin(2 * np.pi * 212e3 * time)
+    assert ring_time_constant(time, ring, 0.0) == pytest.approx(40e-6, rel=0.05)
+
+
+def test_ring_that_grows_or_is_short_fails():
+    time = np.arange(0.0, 100e-6, 2e-9)
+    with pytest.raises(SequenceError):
+        ring_time_constant(time, np.exp(time / 40e-6) * np.sin(2 * np.pi * 212e3 * time), 0.0)
+    with pytest.raises(SequenceError):
+        ring_time_constant(time[:4000], np.sin(2 * np.pi * 212e3 * time[:4000]), 0.0)

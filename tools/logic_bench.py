@@ -44,7 +44,8 @@ asense [clk rst_n tx_en] [clk_d rst_n_d tx_en_d] sense
 aseq [clk_d rst_n_d tx_en_d] [en_d rst_d ready_d] sequencer
 adrive [en_d rst_d ready_d] [en_source rst_source ready] drive
 
-* EN AND RST behind 1 kohm, as the driver benches drive them
+* EN AND RST
+* 1 ns edges behind 1 kohm, as on the whole-driver benches
 ren en_source en 1k
 rrst rst_source rst 1k
 rready ready 0 1meg
@@ -85,6 +86,8 @@ def cases_10mhz(settle):
         ("power-on reset", [(2e-6, 0, 0), (2e-6, 1, 0)], 0),
         ("transmit burst", [(settle + 10e-6, 1, 1), (5e-6, 1, 0)], 1),
         ("TX_EN dropped during the settling count", [(settle / 4, 1, 1), (5e-6, 1, 0)], 0),
+        ("RST_N asserted mid-burst",
+         [(settle + 8e-6, 1, 1), (2e-6, 0, 1), (3e-6, 1, 1), (5e-6, 1, 0)], 1),
     ]
 
 
