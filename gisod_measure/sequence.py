@@ -98,9 +98,10 @@ def check_sequence(waves, vdd, vddh, period, cases):
         failures.append(f"{moment * 1e6:10.4f} us  {text}")
 
     # KNOWN OUTPUTS
-    # From one clock period after time zero every output sits at a rail
+    # The bench clock first rises half a period after time zero, and every output must sit at a
+    # rail one period after that
     for name in ("en", "rst", "ready"):
-        between = (wave[name] > 0.25 * vdd) & (wave[name] < 0.75 * vdd) & (time > 2 * period)
+        between = (wave[name] > 0.25 * vdd) & (wave[name] < 0.75 * vdd) & (time > 1.5 * period)
         for start, stop in runs(time, between):
             if stop - start > UNKNOWN_S:
                 fail(start, f"{name.upper()} unknown for {(stop - start) * 1e9:.1f} ns")
