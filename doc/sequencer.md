@@ -88,7 +88,7 @@ The plot is the transmit burst of the 50 MHz bench run on the model (`make logic
 
 | run | CPU seconds |
 |---|---|
-| logic bench, both clocks and the reset test | 11 |
+| logic bench, both clocks and the reset test | 13 |
 | make flow (synthesis to KLayout DRC, one thread) | 136 |
-| flow bench | 1.5 |
+| flow bench | 1.7 |
 | make logic-settling | 2 |
