@@ -28,7 +28,7 @@ Every output is a register. EN and READY are cleared asynchronously by the reset
 
 The count covers the loop's own start-up, from EN to a steady carrier. We do not cover the common-mode ring of the output filter after the first enable, for three reasons. The ring is common mode and does not reach the bridge-tied line. It follows only the first enable after power-up, because the filter capacitors hold their charge while the outputs are high impedance. Its decay is also long in the model, so covering it would delay every burst by hundreds of microseconds. The soft start that GISOD architecture (Bench model of the output filter) proposes is the fix for the ring.
 
-`make logic-settling` runs the model of both halves with the bench line from an uncharged filter (benches/logic/settling.sp, in build/logic/settling), once with the model's typical parameters and once with a slow card scaled by the ss_cold spreads of GISOD architecture (Loop), which are a loop delay of 1.35x and τg of 1.26x, with a GBW of 60 MHz. The periods are compared within 2%, which is four times what the 2 ns output grid resolves.
+`make logic-settling` runs the model of both halves with the bench line from an uncharged filter (benches/logic/settling.sp, in build/logic/settling), once with the model's typical parameters and once with a slow card scaled by the ss_cold spreads of GISOD architecture (Loop). That card has 1.35 times the loop delay, resistors 1.14 times and capacitors 1.11 times their typical values (τg 1.26 times), and a GBW of 60 MHz. The periods are compared within 2%, which is four times what the 2 ns output grid resolves.
 
 | model card | first SW edge after EN | periods within 2% after EN | idle period |
 |---|---|---|---|
