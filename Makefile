@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep clean
+.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep logic logic-png logic-settling flow clean
 
 all: netlists
 
@@ -58,6 +58,27 @@ build/model/gisod_half.osdi: model/gisod_half.va
 hd3-sweep: netlists layout extract model
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/hd3_sweep.py
+
+# LOGIC
+# The sequencer's bench compiles the RTL and the model afresh in its own run folder
+logic:
+	$(PYTHON) tools/logic_bench.py
+
+# The model's start-up from its first enable, which the READY count covers
+logic-settling: model
+	$(PYTHON) tools/logic_settling.py
+
+# The transmit burst of the 50 MHz run, from 4 us to 34 us
+logic-png: logic
+	$(PYTHON) tools/plot_logic.py build/logic/run/logic_50mhz.raw doc/sequencer_burst.png 4 34
+
+# The stock OpenROAD flow on gisod_seq; its own lvs target fails as installed and is not made
+FLOW_REPORT := build/flow/reports/sky130hd/gisod_seq/base/6_drc.lyrdb
+
+flow: $(FLOW_REPORT)
+
+$(FLOW_REPORT): rtl/gisod_seq.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	flow/run.sh
 
 layout-png: build/layout/gisod_comp.gds build/layout/gisod_bias.gds build/layout/gisod_drv.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gisod_comp.gds doc/gisod_comp_layout.png
