@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff layout extract layout-png offset-record clean
+.PHONY: all netlists netlist-compare schematic-png plots python test run signoff layout extract layout-png offset-record clean
 
 all: netlists
 
@@ -15,6 +15,37 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# NETLIST COMPARISON
+# A redrawn schematic must netlist to the same devices as at REF (the branch point by default)
+REF ?= $(shell git merge-base HEAD main)
+CELLS := $(patsubst xschem/%.sch,%,$(SCHEMATICS))
+
+netlist-compare: netlists tools/compare_netlists.py
+	@rm -rf build/xschem_ref && mkdir -p build/xschem_ref/sch $(HOME)/.xschem
+	@for cell in $(CELLS); do \
+	  git show $(REF):xschem/$$cell.sch > build/xschem_ref/sch/$$cell.sch || exit 1; \
+	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem_ref -N $$cell.spice build/xschem_ref/sch/$$cell.sch || exit 1; \
+	  test -s build/xschem_ref/$$cell.spice || exit 1; \
+	done
+	$(PYTHON) tools/compare_netlists.py build/xschem_ref build/xschem --cells $(CELLS)
+
+# SCHEMATIC IMAGES
+# xschem draws each sheet on a virtual display, then ImageMagick trims the margin
+SCHEMATIC_PNGS := $(patsubst xschem/%.sch,doc/schematics/%.png,$(SCHEMATICS))
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl
+	@mkdir -p doc/schematics build/schematics/home/.xschem
+	HOME=$(CURDIR)/build/schematics/home xvfb-run -a -s "-screen 0 2400x1600x24" xschem -q --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0' --script tools/schematic_png.tcl $< > build/schematics/$*.log 2>&1 < /dev/null
+	@test -s build/schematics/$*.png || (cat build/schematics/$*.log; false)
+	magick build/schematics/$*.png -trim -bordercolor white -border 20 -resize '1800x1800>' -strip $@
+
+# DATASHEET PLOTS
+plots: netlists python
+	$(PYTHON) tools/plots.py
 
 # LAYOUT
 # Magic runs headless from the kit's own startup file, with a scratch HOME
