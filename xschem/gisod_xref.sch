@@ -4,98 +4,89 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 -380 0 0 {name=p1 lab=VDDH sim_pinnumber=1}
-C {devices/iopin.sym} -200 -360 0 0 {name=p2 lab=VCM sim_pinnumber=2}
-C {devices/opin.sym} -200 -340 0 0 {name=p3 lab=XREF sim_pinnumber=3}
-C {devices/iopin.sym} -200 -320 0 0 {name=p4 lab=VSS sim_pinnumber=4}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l5 lab=VDDH}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l6 lab=H1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l7 lab=VSS}
-T {unit 0.69 x 40, about 19.4 kohm, so the VDDH leg draws about 20 uA} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 0 0 0 {name=R2 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l8 lab=H1}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l9 lab=H2}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=R3 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l11 lab=H2}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l12 lab=H3}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 0 0 0 {name=R4 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l14 lab=H3}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l15 lab=H4}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 0 0 0 {name=R5 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 lab=H4}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l18 lab=H5}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 0 0 0 {name=R6 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l20 lab=H5}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l21 lab=H6}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 0 0 0 {name=R7 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l23 lab=H6}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l24 lab=H7}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 0 0 0 {name=R8 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l26 lab=H7}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l27 lab=H8}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=R9 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l29 lab=H8}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l30 lab=H9}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1800 0 0 0 {name=R10 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l32 lab=H9}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l33 lab=XREF}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 300 0 0 {name=R11 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l35 lab=VCM}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l36 lab=XREF}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l37 lab=VSS}
-T {one unit to VCM} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 600 0 0 {name=R12 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l38 lab=XREF}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l39 lab=L1}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 600 0 0 {name=R13 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 570 0 0 {name=l41 lab=L1}
-C {devices/lab_pin.sym} 200 630 0 0 {name=l42 lab=L2}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 600 0 0 {name=R14 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l44 lab=L2}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l45 lab=L3}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 600 0 0 {name=R15 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l47 lab=L3}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l48 lab=L4}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l49 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 600 0 0 {name=R16 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l50 lab=L4}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l51 lab=L5}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 600 0 0 {name=R17 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l53 lab=L5}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l54 lab=L6}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l55 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 600 0 0 {name=R18 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l56 lab=L6}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l57 lab=L7}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 600 0 0 {name=R19 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 570 0 0 {name=l59 lab=L7}
-C {devices/lab_pin.sym} 1400 630 0 0 {name=l60 lab=L8}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l61 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=R20 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=l62 lab=L8}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=l63 lab=L9}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1800 600 0 0 {name=R21 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 570 0 0 {name=l65 lab=L9}
-C {devices/lab_pin.sym} 1800 630 0 0 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 270 0 0 {name=l68 lab=XREF}
-C {devices/lab_pin.sym} 2200 330 0 0 {name=l69 lab=VSS}
-T {about 10 pF, pole near 10 MHz with the 1.6 kohm source, holds XREF against comparator kickback} 2240 240 0 0 0.2 0.2 {}
-T {Conductances 1 : 10 : 1 to VDDH, VCM and VSS set XREF = VDDH/12 + 5 VCM/6.} 0 800 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -100 -900 0 1 {name=p1 lab=VDDH sim_pinnumber=1}
+C {devices/iopin.sym} -100 -120 0 1 {name=p2 lab=VCM sim_pinnumber=2}
+C {devices/opin.sym} 900 0 0 0 {name=p3 lab=XREF sim_pinnumber=3}
+C {devices/iopin.sym} -100 960 0 1 {name=p4 lab=VSS sim_pinnumber=4}
+T {COMMON-MODE REFERENCE} -100 -1080 0 0 0.4 0.4 {}
+T {Conductances 1 : 10 : 1 to VDDH, VCM and VSS set XREF = VDDH/12 + 5 VCM/6.} -100 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -790 0 0 {name=R1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -710 0 0 {name=R2 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -630 0 0 {name=R3 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -550 0 0 {name=R4 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -470 0 0 {name=R5 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -390 0 0 {name=R6 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -310 0 0 {name=R7 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -230 0 0 {name=R8 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -150 0 0 {name=R9 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 -70 0 0 {name=R10 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {unit 0.69 x 40, about 19.4 kohm,
+so the VDDH leg draws about 20 uA} 560 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 -60 0 0 {name=R11 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {one unit to VCM} 0 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 120 0 0 {name=R12 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=R13 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 280 0 0 {name=R14 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 360 0 0 {name=R15 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 440 0 0 {name=R16 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 520 0 0 {name=R17 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 600 0 0 {name=R18 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 680 0 0 {name=R19 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 760 0 0 {name=R20 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 840 0 0 {name=R21 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+T {about 10 pF, pole near 10 MHz
+with the 1.6 kohm source, holds XREF
+against comparator kickback} 740 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 -820 0 0 {name=l1 lab=VSS}
+N -100 -900 500 -900 {lab=VDDH}
+N 400 -900 400 -820 {lab=VDDH}
+N 380 -820 380 -70 {lab=VSS}
+N 400 -40 400 90 {lab=XREF}
+N -100 -120 200 -120 {lab=VCM}
+N 200 -120 200 -90 {lab=VCM}
+N 200 -30 200 0 {lab=XREF}
+N 200 0 400 0 {lab=XREF}
+N 400 0 900 0 {lab=XREF}
+N 700 0 700 70 {lab=XREF}
+N 700 130 700 960 {lab=VSS}
+N 180 -60 180 960 {lab=VSS}
+N 380 120 380 960 {lab=VSS}
+N 400 870 400 960 {lab=VSS}
+N -100 960 800 960 {lab=VSS}
+N 400 -760 400 -740 {lab=H1}
+N 400 -680 400 -660 {lab=H2}
+N 400 -600 400 -580 {lab=H3}
+N 400 -520 400 -500 {lab=H4}
+N 400 -440 400 -420 {lab=H5}
+N 400 -360 400 -340 {lab=H6}
+N 400 -280 400 -260 {lab=H7}
+N 400 -200 400 -180 {lab=H8}
+N 400 -120 400 -100 {lab=H9}
+N 400 150 400 170 {lab=L1}
+N 400 230 400 250 {lab=L2}
+N 400 310 400 330 {lab=L3}
+N 400 390 400 410 {lab=L4}
+N 400 470 400 490 {lab=L5}
+N 400 550 400 570 {lab=L6}
+N 400 630 400 650 {lab=L7}
+N 400 710 400 730 {lab=L8}
+N 400 790 400 810 {lab=L9}
+C {devices/lab_wire.sym} 400 -750 0 1 {name=lh1 lab=H1}
+C {devices/lab_wire.sym} 400 -670 0 1 {name=lh2 lab=H2}
+C {devices/lab_wire.sym} 400 -590 0 1 {name=lh3 lab=H3}
+C {devices/lab_wire.sym} 400 -510 0 1 {name=lh4 lab=H4}
+C {devices/lab_wire.sym} 400 -430 0 1 {name=lh5 lab=H5}
+C {devices/lab_wire.sym} 400 -350 0 1 {name=lh6 lab=H6}
+C {devices/lab_wire.sym} 400 -270 0 1 {name=lh7 lab=H7}
+C {devices/lab_wire.sym} 400 -190 0 1 {name=lh8 lab=H8}
+C {devices/lab_wire.sym} 400 -110 0 1 {name=lh9 lab=H9}
+C {devices/lab_wire.sym} 400 160 0 1 {name=ll1 lab=L1}
+C {devices/lab_wire.sym} 400 240 0 1 {name=ll2 lab=L2}
+C {devices/lab_wire.sym} 400 320 0 1 {name=ll3 lab=L3}
+C {devices/lab_wire.sym} 400 400 0 1 {name=ll4 lab=L4}
+C {devices/lab_wire.sym} 400 480 0 1 {name=ll5 lab=L5}
+C {devices/lab_wire.sym} 400 560 0 1 {name=ll6 lab=L6}
+C {devices/lab_wire.sym} 400 640 0 1 {name=ll7 lab=L7}
+C {devices/lab_wire.sym} 400 720 0 1 {name=ll8 lab=L8}
+C {devices/lab_wire.sym} 400 800 0 1 {name=ll9 lab=L9}
