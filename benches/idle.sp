@@ -8,11 +8,11 @@ GISOD idle: inputs at the common mode, limit-cycle frequency and supply power
 .ic v(loadp)={vddh/2} v(loadn)={vddh/2} v(outp)={vddh/2} v(outn)={vddh/2}
 
 .control
-save v(outp) v(outn) v(vdd) v(vddh) i(vvdd) i(vvddh)
+save v(outp) v(outn) v(loadp) v(loadn) v(vdd) v(vddh) i(vvdd) i(vvddh)
 tran 1n 20u
 let ivdd = i(vvdd)
 let ivddh = i(vvddh)
-write idle.raw outp outn vdd vddh ivdd ivddh
+write idle.raw outp outn loadp loadn vdd vddh ivdd ivddh
 .endc
 
 .end
