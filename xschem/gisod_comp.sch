@@ -6,8 +6,8 @@ S {}
 E {}
 C {devices/ipin.sym} -100 0 0 0 {name=p1 lab=INP sim_pinnumber=1}
 C {devices/ipin.sym} -100 240 0 0 {name=p2 lab=INM sim_pinnumber=2}
-C {devices/opin.sym} 2000 -250 0 1 {name=p3 lab=OUT sim_pinnumber=3}
-C {devices/opin.sym} 2000 650 0 1 {name=p4 lab=OUTB sim_pinnumber=4}
+C {devices/opin.sym} 2000 -250 0 0 {name=p3 lab=OUT sim_pinnumber=3}
+C {devices/opin.sym} 2000 650 0 0 {name=p4 lab=OUTB sim_pinnumber=4}
 C {devices/ipin.sym} -100 880 0 0 {name=p5 lab=NB sim_pinnumber=5}
 C {devices/ipin.sym} -100 400 0 0 {name=p6 lab=NC sim_pinnumber=6}
 C {devices/iopin.sym} -100 -400 0 0 {name=p7 lab=VDD sim_pinnumber=7}
@@ -79,7 +79,9 @@ C {devices/lab_pin.sym} 1420 -110 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 1340 -320 0 0 {name=l33 lab=PBIAS}
 C {devices/lab_pin.sym} 1340 -110 0 0 {name=l34 lab=NB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {kit minimum, 2 x 2 um; the drawn DA and DB wiring adds 11.6 fF} 1520 -160 0 0 0.16 0.16 {}
+T {kit minimum, 2 x 2 um;
+the drawn DA and DB
+wiring adds 11.6 fF} 1510 -70 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 -300 0 0 {name=M29 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives the level shifter} 1590 -350 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1670 -300 0 1 {name=l35 lab=VDD}
@@ -116,7 +118,9 @@ C {devices/lab_pin.sym} 1420 790 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1340 580 0 0 {name=l50 lab=PBIAS}
 C {devices/lab_pin.sym} 1340 790 0 0 {name=l51 lab=NB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {kit minimum, 2 x 2 um; the drawn DA and DB wiring adds 11.6 fF} 1520 740 0 0 0.16 0.16 {}
+T {kit minimum, 2 x 2 um;
+the drawn DA and DB
+wiring adds 11.6 fF} 1510 830 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 600 0 0 {name=M31 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives the level shifter} 1590 550 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1670 600 0 1 {name=l52 lab=VDD}

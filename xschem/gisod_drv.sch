@@ -169,7 +169,8 @@ T {holds DN low until GN is off} 440 1870 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 520 1800 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 440 1800 0 0 {name=l80 lab=GN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1700 0 0 {name=C1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-T {2.3 x 2.3 um, with 7 fF of drawn DN wiring centres the dead time near 4 ns} 635 1690 0 0 0.16 0.16 {}
+T {2.3 x 2.3 um, with 7 fF of drawn
+DN wiring centres the dead time near 4 ns} 635 1745 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1600 0 0 {name=M53 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {trips near VDDH/2} 740 1550 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 820 1600 0 1 {name=l81 lab=VDDH}
@@ -193,7 +194,8 @@ T {20 uA discharge} 1330 1870 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1320 1800 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1240 1740 0 0 {name=l90 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1700 0 0 {name=C2 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-T {2.5 x 2.5 um, above C1 because DP carries less drawn wiring, edges matched} 1435 1690 0 0 0.16 0.16 {}
+T {2.5 x 2.5 um, above C1 because DP carries
+less drawn wiring, edges matched} 1435 1745 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1600 0 0 {name=M57 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {trips near VDDH/2} 1540 1550 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 1620 1600 0 1 {name=l91 lab=VDDH}
