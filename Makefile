@@ -41,11 +41,16 @@ doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl
 	HOME=$(CURDIR)/build/schematics/home xvfb-run -a -s "-screen 0 2400x1600x24" xschem -q --rcfile $(XSCHEMRC) \
 	  --tcl 'set dark_colorscheme 0' --script tools/schematic_png.tcl $< > build/schematics/$*.log 2>&1 < /dev/null
 	@test -s build/schematics/$*.png || (cat build/schematics/$*.log; false)
-	magick build/schematics/$*.png -trim -bordercolor white -border 20 -resize '1800x1800>' -strip $@
+	magick build/schematics/$*.png -trim -bordercolor white -border 20 -resize '1800x1800>' -colors 64 -strip PNG8:$@
 
 # DATASHEET PLOTS
-plots: netlists python
-	$(PYTHON) tools/plots.py
+# The offset samples are read from a finished run folder (OFFSET_RUN=build/signoff/NAME), because
+# 20 whole-driver runs at each corner cost too much for a plot
+OFFSET_RUN ?=
+
+plots: netlists layout extract
+	$(PYTHON) -m pip install --quiet numpy matplotlib
+	$(PYTHON) tools/plots.py $(if $(OFFSET_RUN),--offset-run $(OFFSET_RUN))
 
 # LAYOUT
 # Magic runs headless from the kit's own startup file, with a scratch HOME

@@ -8,3 +8,6 @@ deck.
 The files under headroom_run/ are written by hand: a netlist cut to the op-amp's and the comparator's
 input stages, as the schematic and the extraction write them, and the device listing that ngspice's
 `show m : vds vdsat` prints for them.
+
+The netlists under compare_netlists/ are written by hand: a small cell as xschem writes it, and the same
+devices in another order with other line breaks, as a redrawn sheet netlists.
