@@ -7,8 +7,8 @@ E {}
 C {devices/ipin.sym} 100 0 0 0 {name=p1 lab=IN sim_pinnumber=1}
 C {devices/ipin.sym} 100 60 0 0 {name=p2 lab=INB sim_pinnumber=2}
 C {devices/ipin.sym} 100 500 0 0 {name=p3 lab=EN sim_pinnumber=3}
-C {devices/opin.sym} 2100 -150 0 1 {name=p4 lab=GP sim_pinnumber=4}
-C {devices/opin.sym} 1900 1000 0 1 {name=p5 lab=GN sim_pinnumber=5}
+C {devices/opin.sym} 2420 -150 0 1 {name=p4 lab=GP sim_pinnumber=4}
+C {devices/opin.sym} 2220 1000 0 1 {name=p5 lab=GN sim_pinnumber=5}
 C {devices/iopin.sym} 100 340 0 0 {name=p6 lab=VDD sim_pinnumber=6}
 C {devices/iopin.sym} 100 -300 0 0 {name=p7 lab=VDDH sim_pinnumber=7}
 C {devices/iopin.sym} 100 120 0 0 {name=p8 lab=VSS sim_pinnumber=8}
@@ -31,41 +31,41 @@ C {devices/lab_pin.sym} 320 -100 0 0 {name=l14 lab=LA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -200 0 0 {name=M19 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 T {any input low pulls HN up} 840 -260 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l15 lab=VDDH}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 -200 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -200 0 1 {name=l16 lab=VDDH}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -200 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -200 0 1 {name=l17 lab=VDDH}
-C {devices/lab_pin.sym} 1000 -200 0 0 {name=l18 lab=RUN}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l19 lab=SGN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 -60 0 0 {name=M22 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -60 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 0 0 0 {name=M23 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 0 0 1 {name=l21 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 60 0 0 {name=M24 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 60 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l23 lab=RUN}
-C {devices/lab_pin.sym} 1080 60 0 0 {name=l24 lab=SGN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 -200 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -200 0 1 {name=l16 lab=VDDH}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -200 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -200 0 1 {name=l17 lab=VDDH}
+C {devices/lab_pin.sym} 1160 -200 0 0 {name=l18 lab=RUN}
+C {devices/lab_pin.sym} 1440 -200 0 0 {name=l19 lab=SGN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 -60 0 0 {name=M22 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -60 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 0 0 0 {name=M23 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l21 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 60 0 0 {name=M24 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 60 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 1400 0 0 0 {name=l23 lab=RUN}
+C {devices/lab_pin.sym} 1400 60 0 0 {name=l24 lab=SGN}
 T {series stack 1.5 um, three in series pull HN down in about 1 ns} 880 150 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -200 0 0 {name=M25 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {taper 4} 1240 -250 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1320 -200 0 1 {name=l25 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -100 0 0 {name=M26 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -100 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=M27 W=12 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {taper 4} 1440 -250 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1520 -200 0 1 {name=l27 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -100 0 0 {name=M28 W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -100 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -200 0 0 {name=M29 W=44 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {taper 3.6} 1640 -250 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1720 -200 0 1 {name=l29 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -100 0 0 {name=M30 W=22 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -100 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -200 0 0 {name=M31 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {drives 4 pF of the high-side gate} 1840 -250 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1920 -200 0 1 {name=l31 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -100 0 0 {name=M32 W=80 L=0.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -100 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1620 -200 0 0 {name=M25 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {taper 4} 1560 -250 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1640 -200 0 1 {name=l25 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1620 -100 0 0 {name=M26 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -100 0 1 {name=l26 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 -200 0 0 {name=M27 W=12 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {taper 4} 1760 -250 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1840 -200 0 1 {name=l27 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 -100 0 0 {name=M28 W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -100 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 -200 0 0 {name=M29 W=44 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {taper 3.6} 1960 -250 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 2040 -200 0 1 {name=l29 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 -100 0 0 {name=M30 W=22 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -100 0 1 {name=l30 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2220 -200 0 0 {name=M31 W=160 L=0.5 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {drives 4 pF of the high-side gate} 2160 -250 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 2240 -200 0 1 {name=l31 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2220 -100 0 0 {name=M32 W=80 L=0.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -100 0 1 {name=l32 lab=VSS}
 T {ENABLE: EN SHIFTED ON ITS OWN PATH, DIS HIGH WHILE VDD IS ABSENT OR EN IS LOW} 100 230 0 0 0.4 0.4 {}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l33 lab=VDDH}
 C {devices/lab_pin.sym} 200 720 0 0 {name=l34 lab=VSS}
@@ -121,32 +121,32 @@ C {devices/lab_pin.sym} 540 1040 0 0 {name=l58 lab=SGP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1160 0 0 {name=M38 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 T {any input high pulls LN down} 540 1230 0 0 0.16 0.16 {}
 C {devices/lab_pin.sym} 620 1160 0 1 {name=l59 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1160 0 0 {name=M39 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1160 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1160 0 0 {name=M40 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1160 0 1 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 700 1160 0 0 {name=l62 lab=DIS}
-C {devices/lab_pin.sym} 820 1160 0 0 {name=l63 lab=SGP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 950 0 0 {name=M41 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {taper 4} 1040 900 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1120 950 0 1 {name=l64 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1050 0 0 {name=M42 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1050 0 1 {name=l65 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 950 0 0 {name=M43 W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {taper 3} 1240 900 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1320 950 0 1 {name=l66 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1050 0 0 {name=M44 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1050 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 950 0 0 {name=M45 W=24 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {taper 3.3} 1440 900 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1520 950 0 1 {name=l68 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1050 0 0 {name=M46 W=12 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1050 0 1 {name=l69 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 950 0 0 {name=M47 W=80 L=0.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {drives 1.3 pF of the low-side gate} 1640 900 0 0 0.16 0.16 {}
-C {devices/lab_pin.sym} 1720 950 0 1 {name=l70 lab=VDDH}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 1050 0 0 {name=M48 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1050 0 1 {name=l71 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 1160 0 0 {name=M39 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1160 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 1160 0 0 {name=M40 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1160 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 860 1160 0 0 {name=l62 lab=DIS}
+C {devices/lab_pin.sym} 1140 1160 0 0 {name=l63 lab=SGP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1420 950 0 0 {name=M41 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {taper 4} 1360 900 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1440 950 0 1 {name=l64 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1420 1050 0 0 {name=M42 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 1050 0 1 {name=l65 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1620 950 0 0 {name=M43 W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {taper 3} 1560 900 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1640 950 0 1 {name=l66 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1620 1050 0 0 {name=M44 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 1050 0 1 {name=l67 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 950 0 0 {name=M45 W=24 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {taper 3.3} 1760 900 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1840 950 0 1 {name=l68 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 1050 0 0 {name=M46 W=12 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1050 0 1 {name=l69 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 950 0 0 {name=M47 W=80 L=0.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {drives 1.3 pF of the low-side gate} 1960 900 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 2040 950 0 1 {name=l70 lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1050 0 0 {name=M48 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 1050 0 1 {name=l71 lab=VSS}
 T {DEAD TIME: BENCH-CURRENT RAMPS ON MIM CAPACITORS, RELEASED BY THE OFF-GOING GATE} 100 1380 0 0 0.4 0.4 {}
 T {Each gate may turn on only after the other gate is below its own switch threshold and a ramp of C dV / I has crossed the VDDH/2 trip of an inverter. I comes from the bench current and C is MIM, so the ramp does not follow mobility or temperature. The trip level follows VDDH, which makes the dead time longest at VDDH 5.5 V.} 100 1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 1450 0 0 {name=l72 lab=VDDH}
@@ -211,22 +211,22 @@ C {devices/lab_wire.sym} 520 1680 0 0 {name=l96 lab=DN}
 C {devices/lab_wire.sym} 1320 1650 0 0 {name=l97 lab=DP}
 C {devices/lab_wire.sym} 850 680 0 0 {name=l98 lab=ENB}
 C {devices/lab_wire.sym} 1020 460 0 0 {name=l99 lab=ENH}
-C {devices/lab_wire.sym} 1040 -120 0 0 {name=l100 lab=HN}
-C {devices/lab_wire.sym} 1480 -150 0 0 {name=l101 lab=HT1}
-C {devices/lab_wire.sym} 1680 -150 0 0 {name=l102 lab=HT2}
-C {devices/lab_wire.sym} 1880 -150 0 0 {name=l103 lab=HT3}
+C {devices/lab_wire.sym} 1200 -120 0 0 {name=l100 lab=HN}
+C {devices/lab_wire.sym} 1800 -150 0 0 {name=l101 lab=HT1}
+C {devices/lab_wire.sym} 2000 -150 0 0 {name=l102 lab=HT2}
+C {devices/lab_wire.sym} 2200 -150 0 0 {name=l103 lab=HT3}
 C {devices/lab_wire.sym} 500 1080 0 0 {name=l104 lab=LAB}
 C {devices/lab_wire.sym} 850 -60 0 0 {name=l105 lab=LB}
-C {devices/lab_wire.sym} 740 1100 0 0 {name=l106 lab=LN}
-C {devices/lab_wire.sym} 1280 1000 0 0 {name=l107 lab=LT1}
-C {devices/lab_wire.sym} 1480 1000 0 0 {name=l108 lab=LT2}
-C {devices/lab_wire.sym} 1680 1000 0 0 {name=l109 lab=LT3}
+C {devices/lab_wire.sym} 900 1100 0 0 {name=l106 lab=LN}
+C {devices/lab_wire.sym} 1600 1000 0 0 {name=l107 lab=LT1}
+C {devices/lab_wire.sym} 1800 1000 0 0 {name=l108 lab=LT2}
+C {devices/lab_wire.sym} 2000 1000 0 0 {name=l109 lab=LT3}
 C {devices/lab_wire.sym} 400 1620 0 0 {name=l110 lab=PD}
 C {devices/lab_wire.sym} 980 1650 0 0 {name=l111 lab=TN}
 C {devices/lab_wire.sym} 1780 1650 0 0 {name=l112 lab=TP}
 C {devices/lab_pin.sym} 920 590 0 1 {name=l113 lab=ES}
-C {devices/lab_pin.sym} 1160 -30 0 1 {name=l114 lab=HS1}
-C {devices/lab_pin.sym} 1160 30 0 1 {name=l115 lab=HS2}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=l114 lab=HS1}
+C {devices/lab_pin.sym} 1480 30 0 1 {name=l115 lab=HS2}
 C {devices/lab_pin.sym} 620 950 0 1 {name=l116 lab=LS1}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l117 lab=LS2}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l118 lab=SD}
@@ -234,21 +234,21 @@ C {devices/lab_pin.sym} 1320 1770 0 1 {name=l119 lab=SP}
 N 100 -300 320 -300 {lab=VDDH}
 N 320 -300 580 -300 {lab=VDDH}
 N 580 -300 920 -300 {lab=VDDH}
-N 920 -300 1040 -300 {lab=VDDH}
-N 1040 -300 1160 -300 {lab=VDDH}
-N 1160 -300 1320 -300 {lab=VDDH}
-N 1320 -300 1520 -300 {lab=VDDH}
-N 1520 -300 1720 -300 {lab=VDDH}
-N 1720 -300 1920 -300 {lab=VDDH}
-N 1920 -300 1960 -300 {lab=VDDH}
+N 920 -300 1200 -300 {lab=VDDH}
+N 1200 -300 1480 -300 {lab=VDDH}
+N 1480 -300 1640 -300 {lab=VDDH}
+N 1640 -300 1840 -300 {lab=VDDH}
+N 1840 -300 2040 -300 {lab=VDDH}
+N 2040 -300 2240 -300 {lab=VDDH}
+N 2240 -300 2280 -300 {lab=VDDH}
 N 100 120 320 120 {lab=VSS}
 N 320 120 580 120 {lab=VSS}
-N 580 120 1160 120 {lab=VSS}
-N 1160 120 1320 120 {lab=VSS}
-N 1320 120 1520 120 {lab=VSS}
-N 1520 120 1720 120 {lab=VSS}
-N 1720 120 1920 120 {lab=VSS}
-N 1920 120 1960 120 {lab=VSS}
+N 580 120 1480 120 {lab=VSS}
+N 1480 120 1640 120 {lab=VSS}
+N 1640 120 1840 120 {lab=VSS}
+N 1840 120 2040 120 {lab=VSS}
+N 2040 120 2240 120 {lab=VSS}
+N 2240 120 2280 120 {lab=VSS}
 N 320 -300 320 -230 {lab=VDDH}
 N 580 -300 580 -230 {lab=VDDH}
 N 320 30 320 120 {lab=VSS}
@@ -270,59 +270,59 @@ N 660 0 660 60 {lab=INB}
 N 620 0 660 0 {lab=INB}
 N 580 -60 850 -60 {lab=LB}
 N 850 -60 880 -60 {lab=LB}
-N 880 -60 1120 -60 {lab=LB}
+N 880 -60 1440 -60 {lab=LB}
 N 880 -200 880 -60 {lab=LB}
 N 920 -300 920 -230 {lab=VDDH}
 N 920 -170 920 -120 {lab=HN}
-N 1040 -300 1040 -230 {lab=VDDH}
-N 1040 -170 1040 -120 {lab=HN}
-N 1160 -300 1160 -230 {lab=VDDH}
-N 1160 -170 1160 -120 {lab=HN}
-N 920 -120 1040 -120 {lab=HN}
-N 1040 -120 1160 -120 {lab=HN}
-N 1160 90 1160 120 {lab=VSS}
-N 1160 -120 1160 -90 {lab=HN}
-N 1080 0 1120 0 {lab=RUN}
-N 1080 60 1120 60 {lab=SGN}
-N 1160 -120 1200 -120 {lab=HN}
-N 1200 -150 1200 -120 {lab=HN}
-N 1200 -150 1220 -150 {lab=HN}
-N 1320 -300 1320 -230 {lab=VDDH}
-N 1320 -70 1320 120 {lab=VSS}
-N 1280 -200 1280 -150 {lab=HN}
-N 1280 -150 1280 -100 {lab=HN}
-N 1220 -150 1280 -150 {lab=HN}
-N 1320 -170 1320 -150 {lab=HT1}
-N 1320 -150 1320 -130 {lab=HT1}
-N 1320 -150 1380 -150 {lab=HT1}
-N 1520 -300 1520 -230 {lab=VDDH}
-N 1520 -70 1520 120 {lab=VSS}
-N 1480 -200 1480 -150 {lab=HT1}
-N 1480 -150 1480 -100 {lab=HT1}
-N 1420 -150 1480 -150 {lab=HT1}
-N 1520 -170 1520 -150 {lab=HT2}
-N 1520 -150 1520 -130 {lab=HT2}
-N 1520 -150 1580 -150 {lab=HT2}
-N 1380 -150 1420 -150 {lab=HT1}
-N 1720 -300 1720 -230 {lab=VDDH}
-N 1720 -70 1720 120 {lab=VSS}
-N 1680 -200 1680 -150 {lab=HT2}
-N 1680 -150 1680 -100 {lab=HT2}
-N 1620 -150 1680 -150 {lab=HT2}
-N 1720 -170 1720 -150 {lab=HT3}
-N 1720 -150 1720 -130 {lab=HT3}
-N 1720 -150 1780 -150 {lab=HT3}
-N 1580 -150 1620 -150 {lab=HT2}
-N 1920 -300 1920 -230 {lab=VDDH}
-N 1920 -70 1920 120 {lab=VSS}
-N 1880 -200 1880 -150 {lab=HT3}
-N 1880 -150 1880 -100 {lab=HT3}
-N 1820 -150 1880 -150 {lab=HT3}
-N 1920 -170 1920 -150 {lab=GP}
-N 1920 -150 1920 -130 {lab=GP}
-N 1920 -150 1980 -150 {lab=GP}
-N 1780 -150 1820 -150 {lab=HT3}
-N 1980 -150 2100 -150 {lab=GP}
+N 1200 -300 1200 -230 {lab=VDDH}
+N 1200 -170 1200 -120 {lab=HN}
+N 1480 -300 1480 -230 {lab=VDDH}
+N 1480 -170 1480 -120 {lab=HN}
+N 920 -120 1200 -120 {lab=HN}
+N 1200 -120 1480 -120 {lab=HN}
+N 1480 90 1480 120 {lab=VSS}
+N 1480 -120 1480 -90 {lab=HN}
+N 1400 0 1440 0 {lab=RUN}
+N 1400 60 1440 60 {lab=SGN}
+N 1480 -120 1520 -120 {lab=HN}
+N 1520 -150 1520 -120 {lab=HN}
+N 1520 -150 1540 -150 {lab=HN}
+N 1640 -300 1640 -230 {lab=VDDH}
+N 1640 -70 1640 120 {lab=VSS}
+N 1600 -200 1600 -150 {lab=HN}
+N 1600 -150 1600 -100 {lab=HN}
+N 1540 -150 1600 -150 {lab=HN}
+N 1640 -170 1640 -150 {lab=HT1}
+N 1640 -150 1640 -130 {lab=HT1}
+N 1640 -150 1700 -150 {lab=HT1}
+N 1840 -300 1840 -230 {lab=VDDH}
+N 1840 -70 1840 120 {lab=VSS}
+N 1800 -200 1800 -150 {lab=HT1}
+N 1800 -150 1800 -100 {lab=HT1}
+N 1740 -150 1800 -150 {lab=HT1}
+N 1840 -170 1840 -150 {lab=HT2}
+N 1840 -150 1840 -130 {lab=HT2}
+N 1840 -150 1900 -150 {lab=HT2}
+N 1700 -150 1740 -150 {lab=HT1}
+N 2040 -300 2040 -230 {lab=VDDH}
+N 2040 -70 2040 120 {lab=VSS}
+N 2000 -200 2000 -150 {lab=HT2}
+N 2000 -150 2000 -100 {lab=HT2}
+N 1940 -150 2000 -150 {lab=HT2}
+N 2040 -170 2040 -150 {lab=HT3}
+N 2040 -150 2040 -130 {lab=HT3}
+N 2040 -150 2100 -150 {lab=HT3}
+N 1900 -150 1940 -150 {lab=HT2}
+N 2240 -300 2240 -230 {lab=VDDH}
+N 2240 -70 2240 120 {lab=VSS}
+N 2200 -200 2200 -150 {lab=HT3}
+N 2200 -150 2200 -100 {lab=HT3}
+N 2140 -150 2200 -150 {lab=HT3}
+N 2240 -170 2240 -150 {lab=GP}
+N 2240 -150 2240 -130 {lab=GP}
+N 2240 -150 2300 -150 {lab=GP}
+N 2100 -150 2140 -150 {lab=HT3}
+N 2300 -150 2420 -150 {lab=GP}
 N 700 300 800 300 {lab=VDDH}
 N 800 300 920 300 {lab=VDDH}
 N 920 300 1180 300 {lab=VDDH}
@@ -386,20 +386,20 @@ N 1470 450 1530 450 {lab=RUN}
 N 1260 450 1370 450 {lab=DIS}
 N 200 850 320 850 {lab=VDDH}
 N 320 850 620 850 {lab=VDDH}
-N 620 850 1120 850 {lab=VDDH}
-N 1120 850 1320 850 {lab=VDDH}
-N 1320 850 1520 850 {lab=VDDH}
-N 1520 850 1720 850 {lab=VDDH}
-N 1720 850 1760 850 {lab=VDDH}
+N 620 850 1440 850 {lab=VDDH}
+N 1440 850 1640 850 {lab=VDDH}
+N 1640 850 1840 850 {lab=VDDH}
+N 1840 850 2040 850 {lab=VDDH}
+N 2040 850 2080 850 {lab=VDDH}
 N 200 1320 320 1320 {lab=VSS}
 N 320 1320 620 1320 {lab=VSS}
-N 620 1320 740 1320 {lab=VSS}
-N 740 1320 860 1320 {lab=VSS}
-N 860 1320 1120 1320 {lab=VSS}
-N 1120 1320 1320 1320 {lab=VSS}
-N 1320 1320 1520 1320 {lab=VSS}
-N 1520 1320 1720 1320 {lab=VSS}
-N 1720 1320 1760 1320 {lab=VSS}
+N 620 1320 900 1320 {lab=VSS}
+N 900 1320 1180 1320 {lab=VSS}
+N 1180 1320 1440 1320 {lab=VSS}
+N 1440 1320 1640 1320 {lab=VSS}
+N 1640 1320 1840 1320 {lab=VSS}
+N 1840 1320 2040 1320 {lab=VSS}
+N 2040 1320 2080 1320 {lab=VSS}
 N 320 850 320 920 {lab=VDDH}
 N 320 1080 320 1320 {lab=VSS}
 N 280 950 280 1000 {lab=LA}
@@ -419,52 +419,52 @@ N 540 980 580 980 {lab=DIS}
 N 540 1040 580 1040 {lab=SGP}
 N 620 1190 620 1320 {lab=VSS}
 N 620 1100 620 1130 {lab=LN}
-N 740 1190 740 1320 {lab=VSS}
-N 740 1100 740 1130 {lab=LN}
-N 860 1190 860 1320 {lab=VSS}
-N 860 1100 860 1130 {lab=LN}
+N 900 1190 900 1320 {lab=VSS}
+N 900 1100 900 1130 {lab=LN}
+N 1180 1190 1180 1320 {lab=VSS}
+N 1180 1100 1180 1130 {lab=LN}
 N 620 1070 620 1100 {lab=LN}
-N 620 1100 740 1100 {lab=LN}
-N 740 1100 860 1100 {lab=LN}
-N 860 1100 960 1100 {lab=LN}
-N 960 1000 960 1100 {lab=LN}
-N 960 1000 1020 1000 {lab=LN}
-N 1120 850 1120 920 {lab=VDDH}
-N 1120 1080 1120 1320 {lab=VSS}
-N 1080 950 1080 1000 {lab=LN}
-N 1080 1000 1080 1050 {lab=LN}
-N 1020 1000 1080 1000 {lab=LN}
-N 1120 980 1120 1000 {lab=LT1}
-N 1120 1000 1120 1020 {lab=LT1}
-N 1120 1000 1180 1000 {lab=LT1}
-N 1320 850 1320 920 {lab=VDDH}
-N 1320 1080 1320 1320 {lab=VSS}
-N 1280 950 1280 1000 {lab=LT1}
-N 1280 1000 1280 1050 {lab=LT1}
-N 1220 1000 1280 1000 {lab=LT1}
-N 1320 980 1320 1000 {lab=LT2}
-N 1320 1000 1320 1020 {lab=LT2}
-N 1320 1000 1380 1000 {lab=LT2}
-N 1180 1000 1220 1000 {lab=LT1}
-N 1520 850 1520 920 {lab=VDDH}
-N 1520 1080 1520 1320 {lab=VSS}
-N 1480 950 1480 1000 {lab=LT2}
-N 1480 1000 1480 1050 {lab=LT2}
-N 1420 1000 1480 1000 {lab=LT2}
-N 1520 980 1520 1000 {lab=LT3}
-N 1520 1000 1520 1020 {lab=LT3}
-N 1520 1000 1580 1000 {lab=LT3}
-N 1380 1000 1420 1000 {lab=LT2}
-N 1720 850 1720 920 {lab=VDDH}
-N 1720 1080 1720 1320 {lab=VSS}
-N 1680 950 1680 1000 {lab=LT3}
-N 1680 1000 1680 1050 {lab=LT3}
-N 1620 1000 1680 1000 {lab=LT3}
-N 1720 980 1720 1000 {lab=GN}
-N 1720 1000 1720 1020 {lab=GN}
-N 1720 1000 1780 1000 {lab=GN}
-N 1580 1000 1620 1000 {lab=LT3}
-N 1780 1000 1900 1000 {lab=GN}
+N 620 1100 900 1100 {lab=LN}
+N 900 1100 1180 1100 {lab=LN}
+N 1180 1100 1280 1100 {lab=LN}
+N 1280 1000 1280 1100 {lab=LN}
+N 1280 1000 1340 1000 {lab=LN}
+N 1440 850 1440 920 {lab=VDDH}
+N 1440 1080 1440 1320 {lab=VSS}
+N 1400 950 1400 1000 {lab=LN}
+N 1400 1000 1400 1050 {lab=LN}
+N 1340 1000 1400 1000 {lab=LN}
+N 1440 980 1440 1000 {lab=LT1}
+N 1440 1000 1440 1020 {lab=LT1}
+N 1440 1000 1500 1000 {lab=LT1}
+N 1640 850 1640 920 {lab=VDDH}
+N 1640 1080 1640 1320 {lab=VSS}
+N 1600 950 1600 1000 {lab=LT1}
+N 1600 1000 1600 1050 {lab=LT1}
+N 1540 1000 1600 1000 {lab=LT1}
+N 1640 980 1640 1000 {lab=LT2}
+N 1640 1000 1640 1020 {lab=LT2}
+N 1640 1000 1700 1000 {lab=LT2}
+N 1500 1000 1540 1000 {lab=LT1}
+N 1840 850 1840 920 {lab=VDDH}
+N 1840 1080 1840 1320 {lab=VSS}
+N 1800 950 1800 1000 {lab=LT2}
+N 1800 1000 1800 1050 {lab=LT2}
+N 1740 1000 1800 1000 {lab=LT2}
+N 1840 980 1840 1000 {lab=LT3}
+N 1840 1000 1840 1020 {lab=LT3}
+N 1840 1000 1900 1000 {lab=LT3}
+N 1700 1000 1740 1000 {lab=LT2}
+N 2040 850 2040 920 {lab=VDDH}
+N 2040 1080 2040 1320 {lab=VSS}
+N 2000 950 2000 1000 {lab=LT3}
+N 2000 1000 2000 1050 {lab=LT3}
+N 1940 1000 2000 1000 {lab=LT3}
+N 2040 980 2040 1000 {lab=GN}
+N 2040 1000 2040 1020 {lab=GN}
+N 2040 1000 2100 1000 {lab=GN}
+N 1900 1000 1940 1000 {lab=LT3}
+N 2100 1000 2220 1000 {lab=GN}
 N 200 1450 320 1450 {lab=VDDH}
 N 320 1450 520 1450 {lab=VDDH}
 N 520 1450 820 1450 {lab=VDDH}
