@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists netlist-compare schematic-png plots python test run signoff layout extract layout-png offset-record clean
+.PHONY: all netlists netlist-compare schematic-png xvfb plots python test run signoff layout extract layout-png offset-record clean
 
 all: netlists
 
@@ -36,8 +36,12 @@ SCHEMATIC_PNGS := $(patsubst xschem/%.sch,doc/schematics/%.png,$(SCHEMATICS))
 
 schematic-png: $(SCHEMATIC_PNGS)
 
-doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl
-	@mkdir -p doc/schematics build/schematics/home/.xschem
+# xschem needs an X display to draw, so Debian's virtual one is installed when missing
+xvfb:
+	@command -v xvfb-run > /dev/null || (apt-get update -qq && apt-get install -y -qq xvfb xauth)
+
+doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl | xvfb
+	@mkdir -p doc/schematics build/schematics/home/.xschem && rm -f build/schematics/$*.png
 	HOME=$(CURDIR)/build/schematics/home xvfb-run -a -s "-screen 0 2400x1600x24" xschem -q --rcfile $(XSCHEMRC) \
 	  --tcl 'set dark_colorscheme 0' --script tools/schematic_png.tcl $< > build/schematics/$*.log 2>&1 < /dev/null
 	@test -s build/schematics/$*.png || (cat build/schematics/$*.log; false)
