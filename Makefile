@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists python test run signoff layout extract layout-png offset-record model hd3-sweep logic logic-png logic-settling flow clean
+.PHONY: all netlists netlist-compare schematic-png xvfb plots python test run signoff layout extract layout-png offset-record model hd3-sweep logic logic-png logic-settling flow clean
 
 all: netlists
 
@@ -15,6 +15,46 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# NETLIST COMPARISON
+# A redrawn schematic must netlist to the same devices as at REF (the branch point by default)
+REF ?= $(shell git merge-base HEAD main)
+CELLS := $(patsubst xschem/%.sch,%,$(SCHEMATICS))
+
+netlist-compare: netlists tools/compare_netlists.py
+	@rm -rf build/xschem_ref && mkdir -p build/xschem_ref/sch $(HOME)/.xschem
+	@for cell in $(CELLS); do \
+	  git show $(REF):xschem/$$cell.sch > build/xschem_ref/sch/$$cell.sch || exit 1; \
+	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem_ref -N $$cell.spice build/xschem_ref/sch/$$cell.sch || exit 1; \
+	  test -s build/xschem_ref/$$cell.spice || exit 1; \
+	done
+	$(PYTHON) tools/compare_netlists.py build/xschem_ref build/xschem --cells $(CELLS)
+
+# SCHEMATIC IMAGES
+# xschem draws each sheet on a virtual display, then ImageMagick trims the margin
+SCHEMATIC_PNGS := $(patsubst xschem/%.sch,doc/schematics/%.png,$(SCHEMATICS))
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+# xschem needs an X display to draw, so Debian's virtual one is installed when missing
+xvfb:
+	@command -v xvfb-run > /dev/null || (apt-get update -qq && apt-get install -y -qq xvfb xauth)
+
+doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl | xvfb
+	@mkdir -p doc/schematics build/schematics/home/.xschem && rm -f build/schematics/$*.png
+	HOME=$(CURDIR)/build/schematics/home xvfb-run -a -s "-screen 0 2400x1600x24" xschem -q --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0' --script tools/schematic_png.tcl $< > build/schematics/$*.log 2>&1 < /dev/null
+	@test -s build/schematics/$*.png || (cat build/schematics/$*.log; false)
+	magick build/schematics/$*.png -trim -bordercolor white -border 20 -resize '1800x1800>' -colors 64 -strip PNG8:$@
+
+# DATASHEET PLOTS
+# The offset samples are read from a finished run folder (OFFSET_RUN=build/signoff/NAME), because
+# 20 whole-driver runs at each corner cost too much for a plot
+OFFSET_RUN ?=
+
+plots: netlists layout extract
+	$(PYTHON) -m pip install --quiet numpy matplotlib
+	$(PYTHON) tools/plots.py $(if $(OFFSET_RUN),--offset-run $(OFFSET_RUN))
 
 # LAYOUT
 # Magic runs headless from the kit's own startup file, with a scratch HOME
