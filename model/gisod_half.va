@@ -30,6 +30,8 @@ module gisod_half(VDD, VDDH, VSS, IN, XREF, EN, RST, SW);
     parameter real delay = 10.65e-9 from (0:inf);      // effective loop delay, the delay pole's time constant
     parameter real ron_high = 3.06 from (0:inf);       // high-side on-resistance
     parameter real ron_low = 3.21 from (0:inf);        // low-side on-resistance
+    parameter real diode_on = 0.7 from (0:inf);        // bridge body diodes, knee voltage
+    parameter real diode_r = 1.0 from (0:inf);         // and resistance beyond the knee
 
     // CONTROL
     parameter real control_scale = 0.02 from (0:inf);  // tanh width of the EN and RST thresholds, V
@@ -77,5 +79,11 @@ module gisod_half(VDD, VDDH, VSS, IN, XREF, EN, RST, SW);
         high_share = 0.5*(1 + V(comp_state, VSS));
         I(VDDH, SW) <+ enable*high_share*V(VDDH, SW)/ron_high;
         I(SW, VSS) <+ enable*(1 - high_share)*V(SW, VSS)/ron_low;
+
+        // BODY DIODES
+        // The inductor current keeps flowing when EN falls, so SW clamps a diode above VDDH or
+        // below VSS as in the transistor bridge
+        I(SW, VDDH) <+ `SOFTPLUS(V(SW, VDDH) - diode_on, 0.025)/diode_r;
+        I(VSS, SW) <+ `SOFTPLUS(V(VSS, SW) - diode_on, 0.025)/diode_r;
     end
 endmodule
