@@ -158,8 +158,8 @@ files. These findings and their fixes are in the design.
      - The schematics place every device in a grid joined only by net labels, which hides the pair,
        the mirrors and the cross-coupled loads, and makes the layout hard to check by eye.
      - minor
-     - The comparator and driver are redrawn with wires in signal-flow order. The other leaf cells
-       follow with the model work.
+     - Every leaf cell is redrawn with wires in signal-flow order, and each redrawn cell's netlist
+       equals the one before it.
      - read at the next review; LVS of the drawn core against these schematics
    * - R15
      - Start-up at ss_cold fails at 1.49 MHz with the idle loop at 1.65 MHz. After the first enable
@@ -176,15 +176,15 @@ files. These findings and their fixes are in the design.
      - risks a row
      - The pole is fitted to the idle loop's effective delay from a driver run whose inductor
        carries the settled idle ripple. The hard-edge delay is kept as a second figure.
-     - model_freq at every corner (the model bench, not built yet)
+     - model_freq at every corner; the model bench prints the hard-edge delay beside it
    * - R17
      - Once the comparator is drawn, a schematic patch to it reaches only LVS, and an op-amp input
        device at half width moves the mean by about 23 mV while a row on sigma alone still passes.
      - risks a row and CI
      - The op-amp row holds the mean and 3 sigma together. The model-moving fault halves the
        filter-divider's pole capacitor.
-     - faults check: opamp_narrow_input and the layout fault now, the divider and logic faults
-       with the model and the sequencer
+     - faults check: opamp_narrow_input, comp_cross_load_one_branch, fbdiv_pole_cap_half and
+       seq_ready_with_en
    * - R18
      - The quoted 86 CPU-minutes of the first sign-off run cannot hold. Its own offset run times
        add up to about 145, and the extracted core, the model, the core configuration, the flow,
@@ -201,4 +201,4 @@ files. These findings and their fixes are in the design.
      - risks a row
      - The model takes EN and RST continuously, and the logic bench checks that nothing switches
        while EN is low and that RST never rises while EN is high.
-     - logic_bench (the sequencer's bench, not built yet)
+     - logic_bench

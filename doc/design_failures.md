@@ -407,3 +407,81 @@ A compensation resistor that tracks the second stage, such as a triode device bi
 cascode compensation, would take the resistor corner out of the crossover. The op-amp stays as it is,
 the locked corners keep 54.6 degrees or more, and the crossed case stays open in signoff/pending.
 The whole loop still idles at 1.874 MHz at ff_hot_highrc on the extracted core.
+
+## Model read 10.8% high at tt
+The first model idled at 2.40 MHz against 2.16 MHz on the transistors at tt. In idle the transistor
+loop's delay from Y to SW is 8.1 and 7.6 ns, the same as on the driver bench, so the comparator path
+was not the cause. The lumped divider and the one-pole op-amp leave out about 2.7 ns of lag from SW
+to Y near the carrier, about 1.3 ns of it from the resistor strings' capacitance and the rest from
+the op-amp's input capacitance and second pole. The model bench now measures Y over SW of the real
+network from 1 to 4.5 MHz, compares it with the model's own path, and adds the lag at the predicted
+carrier to the delay pole. The error fell to 0.99, 0.94 and 0.51% at tt, ss_cold and ff_hot (model
+bench runs on the merged branch).
+
+## The stability bench's crossover is not the op-amp's GBW
+The stability bench reads 86 MHz at tt, but the integrator network's feedback factor is about 0.54
+at 57 degrees near 2 MHz, because X has a corner near 3 MHz. A one-pole model with 86 MHz lags less
+than the real op-amp in its network. The model uses the one-pole GBW that lags like the real op-amp in
+the same network at 2 MHz, 66.9 MHz at tt.
+
+## Soft and hard loop delay
+Finding R16 assumed that the driver bench has hard edges. It already has soft ones: SW moves 0.3 ns
+after GN turns off and 3.5 ns before GP turns on, because the bench's inductor carries the idle
+ripple. The soft delay is therefore read from the driver bench (8.0 ns at tt), and the hard-edge
+figure comes from a second path with 8 mA pushed against each edge (11.6 ns at tt), which is printed
+only.
+
+## Planted pole-capacitor fault outside the model bench's path sweep
+With the filter-divider's pole capacitor halved, the predicted carrier moved to 3.12 MHz, above the
+1.5 to 3 MHz over which the bench first read the SW-to-Y lag, so the bench failed instead of
+reporting a frequency. The sweep now runs from 1 to 4.5 MHz. With the fault, idle_freq reads 3.074 MHz
+at tt and the model moves from 2.142 to 3.026 MHz against 3.072 MHz on the transistors.
+
+## Bridge on-resistance of 72.8 ohm
+The first high-side on-resistance test held GN at VDDH, so both switches conducted. GN is now at 0 V
+for that test, which reads 3.06 ohm at tt.
+
+## ngspice traps in the model bench
+`tran` inside `.control` does not expand `{t_stop}`, so the stop time is passed with `.csparam` and
+`$&stop_time`. A `let` vector is lost at the next analysis, so each value is printed in its own
+analysis and combined in Python.
+
+## Describing-function HD3 with a moving carrier
+Letting the carrier follow the describing-function frequency over the tone cycle gives about -76 dBc
+at tt, far below the model's -58.4 dBc. Holding the carrier at its idle value gives -61.6 dBc, which
+matches the ideal-loop figure of the architecture, so the table uses the fixed carrier. The thesis
+(Design of a Switching xDSL Line Driver in a Submicron High Voltage Technology, section 3.3) has a
+sign slip in the x term of its B5 polynomial, so the coefficient 184 of its equation 3.58 reads 56
+when corrected. The numerical sum is checked against the corrected closed form.
+
+## Reset could raise RST as EN fell
+With RST set and EN cleared asynchronously by the same reset, the two could tie in the middle of a
+burst, so RST could rise while the bridge was still on. RST is now set on the first clock edge after
+the reset, while EN and READY still clear at once.
+
+## Reset test blind to a missing reset value
+RST_N set to 0 at its declaration gave Icarus no falling edge, so the first clock edge took the
+normal branch and a missing reset value went unseen. RST_N now starts unknown and falls at 1 ns, and
+a planted missing reset reads 4 unknowns.
+
+## Model SW at 77 V when EN falls
+The first model had no body diodes, so the inductor current had no path when EN took both switches
+off, and SW jumped to 77 V. The model now clamps SW a diode (0.7 V, 1 ohm) above VDDH and below VSS,
+as the bridge's body diodes do. The logic bench at tt then reads SW between -0.70 and 5.69 V.
+
+## Common-mode ring in the model
+The model's common-mode ring after the first enable decays with about 109 us, against 21 us from 2L/R
+with the switch resistance. The loop regulates the average of SW, including the drop across the
+switch, so the tank sees little more than the inductor's 0.79 ohm. READY does not wait for the ring,
+which is common mode and does not reach the line; a soft start is its fix.
+
+## d_cosim port order
+The first node listed on the d_cosim instance maps to the most significant bit of its vector. The
+wrapper packs CLK, RST_N and TX_EN, and EN, RST and READY, in that order.
+
+## xschem wiring traps
+A wire end or a device pin that lies on the middle of another wire joins it, which in a scratch test
+shorted a gate to a supply. A `lab` written on a wire is dropped, so every named inner net carries a
+lab_wire. Each redrawn cell's netlist was compared with the one before the redraw (make
+netlist-compare) and is equal in devices, nets and parameters. The earlier images lost their wires in
+an SVG conversion, so the images are now xschem's own PNG export under a virtual display.

@@ -10,15 +10,15 @@ The describing-function (DF) figures use the same parameters. The idle frequency
 
 | corner | model idle (MHz) | transistor idle (MHz) | error (%) | DF idle (MHz) | model HD3 at 100 kHz (dBc) | DF HD3 at 100 kHz (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 2.142 | 2.163 | 0.99 | 2.228 | -58.4 | -61.6 |
-| ss_cold | 1.752 | 1.735 | 0.94 | 1.812 | -51.4 | -57.7 |
-| ff_hot | 2.660 | 2.671 | 0.51 | 2.774 | -64.3 | -65.1 |
+| tt | 2.142 | 2.164 | 1.00 | 2.228 | -58.4 | -61.6 |
+| ss_cold | 1.752 | 1.735 | 0.97 | 1.812 | -51.4 | -57.7 |
+| ff_hot | 2.660 | 2.670 | 0.38 | 2.774 | -64.3 | -65.1 |
 
 ## Sweep
 
 | tone (kHz) | tt model (dBc) | tt DF (dBc) | ss_cold model (dBc) | ss_cold DF (dBc) | ff_hot model (dBc) | ff_hot DF (dBc) |
 |---|---|---|---|---|---|---|
-| 35 | -72.0 | -67.9 | -67.1 | -64.0 | -78.2 | -71.4 |
+| 35 | -72.0 | -67.9 | -67.1 | -64.0 | -78.3 | -71.4 |
 | 50 | -67.1 | -64.9 | -61.2 | -61.1 | -72.8 | -68.5 |
 | 70 | -62.4 | -62.7 | -56.1 | -58.8 | -68.2 | -66.2 |
 | 100 | -58.4 | -61.6 | -51.4 | -57.7 | -64.3 | -65.1 |
