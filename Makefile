@@ -51,10 +51,11 @@ doc/schematics/%.png: xschem/%.sch tools/schematic_png.tcl | xvfb
 # The offset samples are read from a finished run folder (OFFSET_RUN=build/signoff/NAME), because
 # 20 whole-driver runs at each corner cost too much for a plot
 OFFSET_RUN ?=
+OFFSET_SOURCE ?=
 
 plots: netlists layout extract
 	$(PYTHON) -m pip install --quiet numpy matplotlib
-	$(PYTHON) tools/plots.py $(if $(OFFSET_RUN),--offset-run $(OFFSET_RUN))
+	$(PYTHON) tools/plots.py $(if $(OFFSET_RUN),--offset-run $(OFFSET_RUN)) $(if $(OFFSET_SOURCE),--offset-source "$(OFFSET_SOURCE)")
 
 # LAYOUT
 # Magic runs headless from the kit's own startup file, with a scratch HOME

@@ -91,3 +91,15 @@ def test_two_subcircuits_fail(tmp_path):
     result, _ = merge(tmp_path, extracted_text=extracted)
     assert result.returncode != 0
     assert "2 subcircuits" in result.stderr
+
+
+def test_output_does_not_follow_the_extraction_order(tmp_path):
+    text = (MERGE / "extracted.spice").read_text().splitlines()
+    body = [line for line in text if line[:1] in "XC"]
+    reordered = [line for line in text if line[:1] not in "XC" and not line.startswith(".ends")]
+    reordered += list(reversed(body)) + [".ends"]
+    _, first = merge(tmp_path)
+    second_folder = tmp_path / "second"
+    second_folder.mkdir()
+    _, second = merge(second_folder, extracted_text="\n".join(reordered) + "\n")
+    assert first.read_text() == second.read_text()

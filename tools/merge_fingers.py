@@ -78,8 +78,10 @@ def merge(body):
         else:
             others.append(line)
 
+    # Magic writes elements in no fixed order, and the order sets both the matrix and which device
+    # takes which mismatch draw, so the output is sorted to make every build the same
     devices = []
-    for index, (key, entry) in enumerate(groups.items()):
+    for index, (key, entry) in enumerate(sorted(groups.items())):
         model, length, width, gate, bulk, (drain, source) = key
         count = entry["m"]
         share = {name: entry[name] / count for name in ("ad", "as", "pd", "ps")}
@@ -89,9 +91,9 @@ def merge(body):
             f"ad={share['ad']:.6g} as={share['as']:.6g} pd={share['pd']:.6g} ps={share['ps']:.6g} "
             f"m={multiplier} mult={multiplier}")
 
-    kept = [(pair, value) for pair, value in capacitors.items() if pair[0] != pair[1] and value > 0]
+    kept = [(pair, value) for pair, value in sorted(capacitors.items()) if pair[0] != pair[1] and value > 0]
     caps = [f"C{index} {a} {b} {value:.6g}" for index, ((a, b), value) in enumerate(kept)]
-    return devices, others, caps, dropped
+    return devices, sorted(others), caps, dropped
 
 
 SUFFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

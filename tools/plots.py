@@ -176,7 +176,7 @@ def offset_bounds(run_folder):
     return bounds
 
 
-def plot_offset(run_folder, image):
+def plot_offset(run_folder, image, source):
     samples = offset_samples(run_folder)
     bounds = offset_bounds(run_folder)
     missing = [corner for corner in CORNERS if corner not in samples]
@@ -202,7 +202,7 @@ def plot_offset(run_folder, image):
     axes.set_ylabel("differential offset at the load (mV)")
     axes.grid(alpha=0.3, axis="y")
     axes.set_title("Offset samples at each corner (limit dashed, row bounds orange)", fontsize=10)
-    figure.text(0.01, 0.005, f"offset bench, {Path(run_folder).resolve()}", fontsize=6)
+    figure.text(0.01, 0.005, f"offset bench, {source or Path(run_folder).resolve()}", fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(image)
     plt.close(figure)
@@ -213,6 +213,8 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from the idle, tone and offset benches.")
     parser.add_argument("--offset-run", type=Path,
                         help="run folder of a signoff run that holds the offset samples at every corner")
+    parser.add_argument("--offset-source", default="",
+                        help="words that name the offset run on the plot, in place of its folder")
     parser.add_argument("--reuse", action="store_true",
                         help="read build/signoff/plots_idle and plots_tone instead of running them again")
     arguments = parser.parse_args()
@@ -228,7 +230,7 @@ def main():
         # 20 whole-driver runs per corner cost too much here, so the samples come from a given run
         if arguments.offset_run is None:
             raise PlotError("the offset plot needs --offset-run with a run folder of the offset bench")
-        plot_offset(arguments.offset_run, ROOT / "doc/offset_samples.png")
+        plot_offset(arguments.offset_run, ROOT / "doc/offset_samples.png", arguments.offset_source)
     except PlotError as error:
         sys.exit(f"plots.py: {error}")
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # usage: run_times.py RUN_FOLDER...
 #
-# Prints each bench's runs and their wall time, from each run folder's deck (written when the run
-# starts) to the last file that the run wrote. With one ngspice thread a run and no more runs than
+# Prints each bench's runs and their wall time, from the first file that a run folder holds (the
+# deck, or a command bench's header, written when the run starts) to the last one written. With one ngspice thread a run and no more runs than
 # cores, the sum is the bench's CPU time.
 
 import sys
@@ -10,11 +10,10 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    files = [path for path in folder.rglob("*") if path.is_file()]
-    deck = folder / "run.sp"
-    if not deck.exists() or not files:
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    if not times:
         return None
-    return max(path.stat().st_mtime for path in files) - deck.stat().st_mtime
+    return max(times) - min(times)
 
 
 def main(roots):

@@ -485,3 +485,17 @@ shorted a gate to a supply. A `lab` written on a wire is dropped, so every named
 lab_wire. Each redrawn cell's netlist was compared with the one before the redraw (make
 netlist-compare) and is equal in devices, nets and parameters. The earlier images lost their wires in
 an SVG conversion, so the images are now xschem's own PNG export under a virtual display.
+
+## Builds that differed in element order
+Two clean builds of the same commit gave merged netlists with the same devices and capacitances in a
+different order, because Magic writes elements in no fixed order. The order sets the matrix, so at a
+1 ns step the runs differed slightly (tt idle 2.1636 against 2.1726 MHz on the model bench's short
+transistor run, tt HD3 -56.8 against -56.2 dBc), and it sets which device takes which mismatch draw,
+so the offset samples differed too. tools/merge_fingers.py now sorts devices and capacitors, two
+builds give identical files, and a test holds the output independent of the input order.
+
+## Planted-fault patches stale after the schematic redraw
+Redrawing the op-amp and the filter-divider moved every line that the planted faults patch, so in the
+CI run of commit 64b2416 both patches failed to apply and the faults check stopped with an error,
+although every row passed. The patches were remade against the redrawn sheets, with the comment next
+to the pole capacitor changed with its value so the patched copy claims nothing false.
