@@ -22,37 +22,49 @@ Half A inverts INN onto OUTP and half B inverts INP onto OUTN, so V(LOADP) - V(L
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit c69ea50. In that
-run the comparator, the driver and the bias are simulated from their extracted layouts (capacitance
-only, parallel fingers merged, see Layout), and the op-amp, bridge, XREF divider and filter-divider
-from their schematics, with junction areas. The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold
-(1.62 V, 4.5 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a
-figure is printed for each half or each edge, the worst is shown.
+Every figure below comes from one whole run of .ci/run on a clean clone of commit 7baa1fd, in which
+both configurations end SIGNOFF PASS. In that run the comparator, the driver and the bias are
+simulated from their extracted layouts (capacitance only, parallel fingers merged, see Layout), and
+the op-amp, bridge, XREF divider and filter-divider from their schematics, with junction areas. The
+corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C, resistors and capacitors
+high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a figure is printed for each half or each edge,
+the worst is shown. doc/datasheet.md has the full characteristics, the describing-function analysis
+beside the model and the transistors, and the application notes.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.035 | 2.944 | met |
+| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.034 | 2.944 | met |
 | closed-loop gain (V/V) | 4.85 to 5.15 | 4.974 | 5.058 | 4.907 | met |
-| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.8 | -49.8 | -59.8 | met |
-| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.163 | 1.732 | 2.671 to 2.675 | met |
+| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.1 | -49.7 | -59.8 | met |
+| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.164 | 1.734 | 2.672 to 2.676 | met |
 | efficiency at full power (%) | at least 70 at tt | 85.7 | | | met |
-| idle power (mW) | at most 15 at tt | 3.38 | | | met |
-| non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.57 to 3.67 | met |
+| idle power (mW) | at most 15 at tt | 3.40 | | | met |
+| non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.57 to 3.68 | met |
 | driver skew (ns, stretch), extracted core | under 0.5 | 0.105 | 0.109 | 0.121 | met |
 | integrator phase margin (deg) | at least 45 | 61.6 | 60.3 | 54.6 | met |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -22.2 | -22.0 | -23.4 | met |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -22.5 | -23.0 | -24.5 | met |
 | start-up in both orders (flag) | 1 | 1 | 1 | 1 | met |
+| model idle frequency against the transistors (%), model | at most 10 | 0.91 | 1.07 | 0.39 | met |
 
-The offset samples have a sigma of 6.9 to 7.2 mV and a mean of -1.1 to -1.7 mV. The model, the
-sequencer and its flow are not built yet, so their rows are open in signoff/pending. The signoff
-table marks each row "met on the schematic", because the blocks that stay schematic (above) are in
-every whole-driver run.
+| row | limit | figure | status |
+|---|---|---|---|
+| sequencer bench around the model, failed checks | 0 | 0 | met |
+| sequencer outputs unknown after reset in Icarus | 0 | 0 | met |
+| routed sequencer, worst setup slack, slow corner (ns) | at least 0 | 11.62 | met |
+| routed sequencer, worst hold slack, fast corner (ns) | at least 0 | 0.206 | met |
+| routing and design-rule violations of the flow | 0 | 0 | met |
+
+The offset samples have a sigma of 7.0 to 7.5 mV and a mean of -1.6 to -1.9 mV. The signoff table
+marks the whole-driver rows "met on the schematic", because the blocks that stay schematic (above)
+are in every whole-driver run. The model reads 2.142, 1.752 and 2.660 MHz against 2.162, 1.733 and
+2.670 MHz from the model bench's 8 us transistor run. The sequencer waits 512 cycles after EN before
+READY, and its routed layout has 159 cells on sky130hd (doc/sequencer.md).
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 3.09 | ff_hot |
+| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 3.08 | ff_hot |
 | filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | ss_cold |
 | op-amp unity loop-gain frequency (MHz) | at least 60 | 86.1 | tt |
 | comparator hysteresis (mV) | at most 1 | 0.002 | ff_hot |
@@ -62,7 +74,7 @@ The project's own rows, from the same run:
 | GN with VDD absent (V) | at most 0.3 | 2e-5 | ff_hot |
 | inductor current with VDD absent (mA) | at most 1 | 0.0016 | ff_hot |
 | non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 4.55 to 4.70 | |
-| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.744 | |
+| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.743 | |
 | start-up at that supply pair (flag) | 1 | 1 | |
 | non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 3.44 to 3.51 | |
 | non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 4.21 to 4.39 | |
@@ -84,7 +96,9 @@ extracted (signoff/core.toml gives the working).
 
 The offset record (`make offset-record`, doc/offset_record.md) runs 200 samples of the op-amp and
 divider benches at each corner on the schematic and predicts a differential 3 sigma of 22 to 24 mV at
-the load.
+the load. The HD3 sweep (`make hd3-sweep`, doc/hd3_sweep.md) runs the model from 35 to 150 kHz at the
+three corners, and no point exceeds its limit (worst -53.8 dBc at tt and -46.5 dBc at ss_cold, at
+150 kHz).
 
 ### Crossed corners
 
@@ -101,36 +115,41 @@ recorded attempts in the design notes, and the note Crossed corners in doc/ has 
 | fault | configuration | caught by |
 |---|---|---|
 | tests/faults/opamp_narrow_input.patch: op-amp input M2 at 40 um against 48 um for M1 | gisod.toml | opamp_offset |
+| tests/faults/fbdiv_pole_cap_half.patch: the filter-divider's pole capacitor at half its area | gisod.toml | idle_freq |
+| tests/faults/seq_ready_with_en.patch: READY raised with EN instead of after the settling count | gisod.toml | logic_bench |
 | tests/faults/comp_cross_load_one_branch.patch: a cross-coupled load of the drawn comparator wired as a second diode | core.toml | LVS |
 
-Both were caught in the run above.
+All four were caught in the run above. With the pole-capacitor fault, a run by hand at tt read the
+idle frequency at 3.074 MHz and the model at 3.026 MHz against 3.072 MHz on the transistors, so the
+fault moves the model's figure with the circuit's (design notes).
 
 ## Run time
 
-The whole of .ci/run on a clean clone took 157 CPU-minutes (9357 s user and 63 s system, /usr/bin/time)
-and 29.6 minutes of wall time, against a budget of 240 CPU-minutes. Other work shared the 8 cores
-during that run (a load average near 11), so the wall time is longer than CI alone would take.
-The earlier run of commit b4f7226 took 386 CPU-minutes, because its whole-driver benches simulated
-one instance for every drawn finger and dummy with ngspice's default sparse solver. The benches now
-simulate the drawn cells with their fingers merged (`make extract`) and solve with KLU, which took one
-tt offset run over 3 us from 62 to 29 s of CPU. The time step stays at 1 ns. Per bench, from each run
-folder's wall time (tools/run_times.py), which overstates CPU time where more runs than cores shared
-the machine:
+The whole of .ci/run on a clean clone of commit 7baa1fd took 126 CPU-minutes (7496 s user and 56 s
+system, /usr/bin/time) and 21.8 minutes of wall time on 8 cores, against a budget of 240 CPU-minutes.
+This includes the builds (the OpenROAD flow takes about 2.3 CPU-minutes), the tests and the four
+planted faults (176 s of wall time). The run of commit b4f7226 took 386 CPU-minutes, because its
+whole-driver benches simulated one instance for every drawn finger and dummy with ngspice's default
+sparse solver. The benches now simulate the drawn cells with their fingers merged (`make extract`)
+and solve with KLU, which took one tt offset run over 3 us from 62 to 29 s of CPU. The time step
+stays at 1 ns. Per bench, from each run folder's wall time (tools/run_times.py):
 
 | bench | runs | least (s) | most (s) | minutes |
 |---|---|---|---|---|
-| offset | 60 | 85 | 193 | 141.4 |
-| tone | 3 | 594 | 753 | 34.4 |
-| startup | 4 | 168 | 206 | 12.9 |
-| idle | 4 | 149 | 177 | 10.7 |
-| comparator (gisod.toml) | 3 | 94 | 97 | 4.8 |
-| comparator (core.toml) | 3 | 53 | 121 | 4.6 |
-| driver | 6 | 21 | 23 | 2.2 |
-| driver_core | 3 | 15 | 15 | 0.7 |
-| opamp, divider, stability, headroom | 124 | 0 | 3 | 0.8 |
+| offset | 60 | 49 | 88 | 68.4 |
+| tone | 3 | 365 | 443 | 20.5 |
+| idle | 4 | 85 | 177 | 8.9 |
+| startup | 4 | 102 | 132 | 8.0 |
+| model | 3 | 77 | 87 | 4.2 |
+| comparator (gisod.toml) | 3 | 56 | 63 | 3.0 |
+| comparator (core.toml) | 3 | 39 | 86 | 3.3 |
+| driver | 6 | 12 | 18 | 1.5 |
+| driver_core | 3 | 11 | 13 | 0.6 |
+| opamp, divider, stability, headroom | 124 | 0 | 3 | 0.5 |
+| logic | 1 | 9 | 9 | 0.2 |
+| flow (reads the reports of `make flow`) | 1 | 0 | 0 | 0.0 |
 
-The offset row is still the largest term. The model, the sequencer, its flow and their benches are
-not in this run.
+The offset row is still the largest term.
 
 ## Testbenches
 
@@ -151,6 +170,9 @@ and the board's output filter (37.5 uH with 0.79 ohm, 7.5 nF to ground, per side
 | headroom | integrator and comparator at the operating point, transient, device listing | sat_margin_mv |
 | opamp | op-amp closed as a follower by RST, INP at XREF, DC, one mismatch sample | offset_mv |
 | divider | filter-divider alone, DC, one mismatch sample | ratio_err_pct |
+| model | command bench (tools/model_bench.py): op-amp gain and GBW in its network, filter-divider resistances and capacitors, bridge on-resistance, soft and hard loop delay from the driver path, SW-to-Y lag of the real network, then two Verilog-A halves with the bench filter and an 8 us transistor idle run | freq_mhz, freq_error_pct, each block's parameter, df_freq_mhz, df_hd3_dbc |
+| logic | command bench (tools/logic_bench.py): gisod_seq in Icarus through ngspice's d_cosim around two Verilog-A halves with the bench filter and line, at 50 and 10 MHz, and the Icarus reset test | failures, reset_unknowns |
+| flow | command bench: reads the reports of the stock OpenROAD flow that `make flow` runs on gisod_seq | setup_slack_ns, hold_slack_ns, violations |
 
 The stability and headroom benches test the integrator without the switching path, so a bench servo
 (a controlled source) holds SW at its DC level there. The other benches have no controlled source. The
@@ -190,8 +212,10 @@ its layout, so the extraction keeps their names.
 
 ## Set-up
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3
-with numpy and scipy, and `signoff`, the project's sign-off tool. Only a run whose last line reads
+The project needs ngspice, xschem, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy
+and scipy (matplotlib for the plots, Xvfb for the schematic images), and `signoff`, the project's
+sign-off tool. Only a run whose last line reads
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list of open items
 in signoff/pending.
 
@@ -202,6 +226,13 @@ make extract        # extracts them with their fingers merged, into build/extrac
 make test           # installs the Python packages and runs the measurement tests
 make layout-png     # redraws the layout plots in doc/
 make offset-record  # 200 mismatch samples of the op-amp and divider benches, into doc/offset_record.md
+make model          # compiles the Verilog-A model of one half with OpenVAF into build/model
+make flow           # runs the stock OpenROAD flow on gisod_seq (sky130hd, 50 MHz) into build/flow
+make hd3-sweep      # the model's HD3 from 35 to 150 kHz at three corners, into doc/hd3_sweep.md and .png
+make logic-settling # the model's start-up from the first enable, which the READY count covers
+make plots          # datasheet plots of the idle, tone and offset benches (OFFSET_RUN=run folder)
+make schematic-png  # images of the seven schematics into doc/schematics (xschem under Xvfb)
+make netlist-compare # each schematic's netlist against the branch point's, device by device
 ```
 
 `make run` simulates the tone bench at the typical corner and prints its figures.
@@ -221,6 +252,7 @@ row of the specification at every corner. CI (.ci/run) runs both.
 | gisod_drv | IN INB EN GP GN VDD VDDH VSS NB |
 | gisod_bridge | GP GN SW VDDH VSS |
 | gisod_fbdiv | SW IN X Y VSS |
+| gisod_seq (SystemVerilog) | CLK RST_N TX_EN EN RST READY |
 
 The driver takes NB from the bias of its half, because its dead time is a mirror of the bench current
 charging a MIM capacitor in the VDDH domain.
@@ -230,11 +262,14 @@ charging a MIM capacitor in the VDDH domain.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: gisod_xref, gisod_bias, gisod_opamp, gisod_comp, gisod_drv, gisod_bridge, gisod_fbdiv |
+| model/ | the Verilog-A model of one half |
+| rtl/ | the sequencer gisod_seq |
+| flow/ | the OpenROAD flow's configuration, constraints and script |
 | spice/ | the levels above, gisod_half and gisod_top |
 | layout/ | Magic scripts of the drawn cells and the layout plot command |
 | benches/ | ngspice testbenches, the board models (DAC, output filter) and the whole-driver fixture |
 | gisod_measure/ | raw-file and device-listing readers and the measurements that the benches' post scripts run |
-| tools/ | the offset record's generator, the finger merge, the run-time table and the crossed-corner configuration |
+| tools/ | the model and logic command benches, generators of the offset record, HD3 sweep and plots, the finger merge, the netlist comparison, the run-time table and the crossed-corner configuration |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| doc/ | design review, design notes, the offset record, the crossed corners and the layout plots |
+| doc/ | datasheet, design review, design notes, sequencer note, offset record, HD3 sweep, crossed corners, plots and schematic images |

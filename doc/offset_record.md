@@ -8,9 +8,9 @@ Each half's DC at the switched node moves by the op-amp's input offset times the
 
 | corner | op-amp mean (mV) | op-amp sigma (mV) | op-amp range (mV) | Rf/Rin from typical (%) | Rf/Rin sigma (%) | largest Rf/Rin departure (%) | XREF (V) | Rf/(Rin+1k) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.011 | 0.879 | -2.39 to 2.35 | +0.020 | 0.126 | 0.420 | 1.1666 | 4.911 |
-| ss_cold | -0.107 | 0.855 | -2.39 to 2.24 | -0.338 | 0.126 | 0.420 | 1.1250 | 4.908 |
-| ff_hot | 0.042 | 0.909 | -2.46 to 2.45 | +0.401 | 0.126 | 0.421 | 1.2083 | 4.908 |
+| tt | -0.010 | 0.878 | -2.35 to 2.32 | +0.020 | 0.126 | 0.420 | 1.1666 | 4.911 |
+| ss_cold | -0.106 | 0.856 | -2.38 to 2.17 | -0.338 | 0.126 | 0.420 | 1.1250 | 4.908 |
+| ff_hot | 0.043 | 0.908 | -2.41 to 2.42 | +0.401 | 0.126 | 0.421 | 1.2083 | 4.908 |
 
 Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%. The mean of Rf/Rin moves with the resistor corner, because Rf and Rin are units of different widths. That shift moves the gain and both halves alike, and the departure column is taken from each corner's mean.
 
@@ -18,21 +18,23 @@ Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%. The
 
 | corner | op-amp share per half, sigma (mV) | ratio share per half, sigma (mV) | per half sigma (mV) | per half 3 sigma (mV) | differential 3 sigma (mV) |
 |---|---|---|---|---|---|
-| tt | 5.11 | 1.57 | 5.35 | 16.0 | 22.7 |
-| ss_cold | 4.97 | 1.33 | 5.15 | 15.4 | 21.8 |
-| ff_hot | 5.28 | 1.80 | 5.58 | 16.8 | 23.7 |
+| tt | 5.11 | 1.57 | 5.34 | 16.0 | 22.7 |
+| ss_cold | 4.98 | 1.33 | 5.15 | 15.5 | 21.9 |
+| ff_hot | 5.28 | 1.80 | 5.58 | 16.7 | 23.7 |
 
 Budget: a true differential 3 sigma of 35 mV or less against the row's 50 mV. The comparator's offset and the driver's timing, divided by the integrator's DC gain, add under 0.5 mV and are left out.
 
 ## Whole driver, 20 samples
 
-No sign-off report was found (build/signoff/gisod/report.json is absent), so this record has no whole-driver figure. Run the offset row through the sign-off tool to add it.
+From the last sign-off report (build/signoff/gisod/report.json), the offset row as it stands:
 
-The last design run of the offset bench (build/signoff/gisod.sim.offset/spec/values.csv, `signoff sim`, not a sign-off) reads:
-
-| where | mean - 3 sigma (mV) | mean + 3 sigma (mV) | mean (mV) | sigma (mV) |
-|---|---|---|---|---|
-| ss_cold, 3sigma of 20 samples | -21.41 | 19.06 | -1.17 | 6.75 |
+```
+{
+  "name": "offset",
+  "status": "pass",
+  "text": "-24.47496 mV (at least -50, at most 50) at ff_hot, 3sigma of 20 samples; 6 values from -24.475 to 20.627"
+}
+```
 
 ## Against the budget
 
