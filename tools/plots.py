@@ -31,6 +31,15 @@ class PlotError(RuntimeError):
     pass
 
 
+# FIGURES
+
+def save(figure, image, footer):
+    figure.text(0.01, 0.005, footer, fontsize=6)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(image)
+    plt.close(figure)
+
+
 # SIMULATION
 
 def run_bench(bench):
@@ -85,10 +94,7 @@ def plot_idle(run_folder, image):
     bottom.grid(alpha=0.3)
 
     figure.suptitle("Idle, inputs at VCM, tt", fontsize=10)
-    figure.text(0.01, 0.005, f"idle bench, {run_folder.name}; {SOURCE_NOTE}", fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(image)
-    plt.close(figure)
+    save(figure, image, f"idle bench, {run_folder.name}; {SOURCE_NOTE}")
     print(f"wrote {image}")
 
 
@@ -125,11 +131,7 @@ def plot_spectrum(run_folder, image):
     axes.set_ylabel("LOADP - LOADN (dBc)")
     axes.grid(alpha=0.3)
     axes.set_title("Load spectrum, 100 kHz tone at 0.6 V peak differential, tt", fontsize=10)
-    figure.text(0.01, 0.005, f"tone bench, {run_folder.name}, five periods after 10 us; {SOURCE_NOTE}",
-                fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(image)
-    plt.close(figure)
+    save(figure, image, f"tone bench, {run_folder.name}, five periods after 10 us; {SOURCE_NOTE}")
     print(f"wrote {image} (fundamental {reference:.4f} V peak, HD3 {tone.hd3_dbc:.2f} dBc)")
 
 
@@ -202,10 +204,7 @@ def plot_offset(run_folder, image, source):
     axes.set_ylabel("differential offset at the load (mV)")
     axes.grid(alpha=0.3, axis="y")
     axes.set_title("Offset samples at each corner (limit dashed, row bounds orange)", fontsize=10)
-    figure.text(0.01, 0.005, f"offset bench, {source or Path(run_folder).resolve()}", fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(image)
-    plt.close(figure)
+    save(figure, image, f"offset bench, {source or Path(run_folder).resolve()}")
     print(f"wrote {image}")
 
 
