@@ -7,7 +7,7 @@ vddh vddh 0 {vddh}
 vcm vcm 0 0.9
 iref vdd iref 10u
 xbias iref nb nc vdd 0 gisod_bias
-xxref vddh vcm xref 0 gisod_xref
+xxref vddh vcm xref 0 vdd iref gisod_xref
 
 * OP-AMP IN ITS INTEGRATOR NETWORK
 * As on the stability bench: a DC-only servo centres SW, the DAC sits at the common mode,

@@ -1,6 +1,6 @@
 GISOD short idle run for the model bench: inputs at the common mode, limit-cycle frequency only
 
-.param sig_pk=0 vdd_from=1 vddh_from=1 t_vdd=1n t_vddh=1n t_ramp=1n t_rst=50n t_en=100n
+.param sig_pk=0 iref=10u vdd_from=1 vddh_from=1 t_vdd=1n t_vddh=1n t_ramp=1n t_rst=50n t_en=100n
 .include harness.spice
 
 * SETTLED START

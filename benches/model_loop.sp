@@ -21,7 +21,10 @@ ven en_source 0 pwl(0 0 100n 0 101n {vdd})
 ren en_source en 1k
 
 * DRIVER
-xxref vddh vcm xref 0 gisod_xref
+* The reference divider runs while a bench current flows, so one bias cell feeds its IREF tap
+iiref vdd iref 10u
+xbias iref nb nc vdd 0 gisod_bias
+xxref vddh vcm xref 0 vdd iref gisod_xref
 na vdd vddh 0 inn xref en rst outp gisod_half_model
 nb vdd vddh 0 inp xref en rst outn gisod_half_model
 

@@ -11,12 +11,17 @@ xfbdiv SW IN x y VSS gisod_fbdiv
 xopamp XREF x y RST nb nc VDD VSS gisod_opamp
 
 * COMPARATOR
-* Y above XREF turns the high side on, so the loop around the inverting integrator is negative
-xcomp y XREF out outb nb nc VDD VSS gisod_comp
+* Y above XREF turns the high side on, so the loop around the inverting integrator is negative.
+* It runs from VDDC, which the keeper cell switches off with the bench current.
+xcomp y XREF out outb nb nc vddc VSS gisod_comp
 
 * DRIVER AND BRIDGE
 xdrv out outb EN gp gn VDD VDDH VSS nb gisod_drv
 xbridge gp gn SW VDDH VSS gisod_bridge
+
+* KEEPER AND SLEEP SWITCH
+* With EN low and the bench current on, SW is held at VDDH/2, so the next burst starts without a step
+xkeep EN nb SW vddc VDD VDDH VSS gisod_keep
 
 * WIRE ESTIMATES
 * Comparator output to driver and the driver to bridge gates run about 100 um each

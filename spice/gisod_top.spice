@@ -5,8 +5,9 @@
 .subckt gisod_top VDD VDDH VSS INP INN VCM IREFA IREFB EN RST OUTP OUTN
 
 * SHARED REFERENCE
-* XREF = VDDH/12 + 5 VCM/6 centres both switched nodes at VDDH/2
-xxref VDDH VCM xref VSS gisod_xref
+* XREF = VDDH/12 + 5 VCM/6 centres both switched nodes at VDDH/2. The divider runs while half A's
+* bench current flows, so it is off in sleep.
+xxref VDDH VCM xref VSS VDD IREFA gisod_xref
 
 * HALVES
 * Half A inverts INN onto OUTP and half B inverts INP onto OUTN, so the load sees +5 (INP - INN)
