@@ -1,6 +1,6 @@
-* Whole-driver fixture: supplies, DAC, the driver, the output filter and the line
-* A deck sets sig_pk and the supply start levels and ramps, and drives EN, RST, IREFA and IREFB itself
-* or through harness.spice
+* Whole-driver fixture: supplies, DAC, the driver and the output filters
+* A deck sets sig_pk and the supply start levels and ramps, and adds the bench currents, EN, RST and
+* the line itself or through harness.spice
 
 .include board.spice
 .include ../spice/gisod_top.spice
@@ -21,7 +21,6 @@ xdacn dacn inn gisod_dac
 * DRIVER
 xdut vdd vddh 0 inp inn vcm irefa irefb en rst outp outn gisod_top
 
-* LINE
+* OUTPUT FILTERS
 xlcp outp loadp 0 gisod_lc
 xlcn outn loadn 0 gisod_lc
-rline loadp loadn 100

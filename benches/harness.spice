@@ -1,5 +1,5 @@
-* Whole-driver harness: the fixture with the bench currents following VDD, RST released at t_rst and
-* EN raised at t_en
+* Whole-driver harness: the fixture and the 100 ohm line, with the bench currents following VDD, RST
+* released at t_rst and EN raised at t_en
 * Each deck sets sig_pk, iref, the supply start levels and ramps, and the RST and EN times before it
 * includes this
 
@@ -15,3 +15,6 @@ vrst rst_source 0 pwl(0 {vdd*vdd_from} {t_vdd} {vdd*vdd_from} {t_vdd+t_ramp} {vd
 rrst rst_source rst 1k
 ven en_source 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 ren en_source en 1k
+
+* LINE
+rline loadp loadn 100
