@@ -167,6 +167,28 @@ def common_mode_deviation(t, a, b, reference, start, stop):
     return float(np.max(np.abs(np.concatenate((ends, deviation[inside])))))
 
 
+def rail_excursion(t, nodes, top, start, stop):
+    """Largest excursion of any node below 0 V or above top over the window, top a scalar or a trace.
+
+    Negative when every node stays inside the rails, by its least distance to the nearer one.
+    """
+    if not nodes:
+        raise ValueError("no nodes given")
+    t = np.asarray(t, dtype=float)
+    top = np.broadcast_to(np.asarray(top, dtype=float), t.shape)
+    _check_window(t, start, stop)
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no samples between {start:.6g} s and {stop:.6g} s")
+    worst = -np.inf
+    for node in nodes:
+        _, v = _trace(t, node)
+        if not np.all(np.isfinite(v[inside])):
+            raise MeasurementError("a node holds values that are not finite")
+        worst = max(worst, np.max(-v[inside]), np.max(v[inside] - top[inside]))
+    return float(worst)
+
+
 # COHERENT SPECTRUM
 
 @dataclass(frozen=True)

@@ -4,7 +4,7 @@ from conftest import driver_cycle, driver_waves, uneven_grid
 
 from gisod_measure import (MeasurementError, coherent_spectrum, common_mode_deviation,
                            crossings, cycle_mean, differential_offset, driver_edges, frequency, limit_cycle_running,
-                           mean_over, signed_gain, supply_power)
+                           mean_over, rail_excursion, signed_gain, supply_power)
 
 
 def square(time, hz, delay=0.0, high=5.0, edge=3e-9):
@@ -348,3 +348,45 @@ def test_common_mode_failures():
         common_mode_deviation(time, garbled, loadn, 2.5, 0.0, 20e-6)
     with pytest.raises(ValueError, match="equal length"):
         common_mode_deviation(time, loadp[:-5], loadn, 2.5, 15e-6, 20e-6)
+
+
+# RAIL EXCURSION
+
+def test_excursion_known_answer():
+    time = np.linspace(0, 10e-6, 1001)
+    inside = 2.5 + 1.0 * np.sin(2 * np.pi * 1e5 * time)
+    below = inside - 1.8
+    assert rail_excursion(time, [inside], 5.0, 0, 10e-6) == pytest.approx(-1.5, abs=1e-3)
+    assert rail_excursion(time, [below], 5.0, 0, 10e-6) == pytest.approx(0.3, abs=1e-3)
+    above = inside + 2.2
+    assert rail_excursion(time, [above], 5.0, 0, 10e-6) == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_excursion_picks_the_worst_node_in_both_orders(order):
+    time = np.linspace(0, 10e-6, 1001)
+    low = 2.5 - 2.9 * np.sin(2 * np.pi * 1e5 * time) ** 2
+    high = 2.5 + 2.6 * np.sin(2 * np.pi * 1e5 * time) ** 2
+    nodes = [low, high] if order == 0 else [high, low]
+    assert rail_excursion(time, nodes, 5.0, 0, 10e-6) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_excursion_reads_the_window_only_and_follows_the_supply():
+    time = np.linspace(0, 10e-6, 1001)
+    node = np.where(time < 5e-6, -1.0, 4.9)
+    assert rail_excursion(time, [node], 5.0, 6e-6, 10e-6) == pytest.approx(-0.1, abs=1e-9)
+    sagging = np.full_like(time, 4.7)
+    assert rail_excursion(time, [node], sagging, 6e-6, 10e-6) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_excursion_failures():
+    time = np.linspace(0, 10e-6, 1001)
+    node = np.full_like(time, 2.5)
+    with pytest.raises(MeasurementError, match="the run covers"):
+        rail_excursion(time, [node], 5.0, 0, 12e-6)
+    garbled = node.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        rail_excursion(time, [garbled], 5.0, 0, 10e-6)
+    with pytest.raises(ValueError, match="no nodes"):
+        rail_excursion(time, [], 5.0, 0, 10e-6)
