@@ -132,10 +132,11 @@ python:
 test: python
 	$(PYTHON) -m pytest -q tests
 
-run: netlists python
+# The benches simulate the drawn cells from their merged extractions, so both targets build them
+run: netlists extract python
 	signoff sim signoff/gisod.toml tone --corner tt
 
-signoff: netlists python
+signoff: netlists extract model flow python
 	signoff run signoff/gisod.toml
 
 # 200 mismatch samples of the op-amp and divider benches at each corner, into doc/offset_record.md

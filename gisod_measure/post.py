@@ -4,15 +4,17 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasurementError, coherent_spectrum, common_mode_deviation, driver_edges,
-                      differential_offset, frequency, limit_cycle_running, signed_gain,
-                      supply_power, whole_cycles)
+from .measure import (MeasurementError, coherent_spectrum, common_mode_deviation, crossings,
+                      driver_edges, differential_offset, frequency, limit_cycle_running,
+                      rail_excursion, signed_gain, supply_power, whole_cycles)
 from .devices import DeviceError, saturation_margins, show_table
 from .raw import RawFileError, load_vectors
 
 LOAD_OHM = 100.0  # differential line load
 TONE_HZ = 100e3
 MIN_CYCLES = 2  # whole carrier cycles a window must hold
+READY_S = 512 / 50e6  # the sequencer's settling count at its 50 MHz clock, EN high to READY high
+RUNNING_S = 5e-6  # the window after READY in which the loop must be running
 
 # INPUT STAGES
 # instance in the headroom deck, its cell, and the nets of its pair, loads and tail
@@ -110,46 +112,87 @@ def driver():
             ("skew_ns", timing.skew * 1e9)]
 
 
-def _startup_run(file_name, names):
-    waves = _load(file_name, names)
+def _burst_start(file_name):
+    """Figures of a burst from EN rising to the end of the run, READY plus 5 us."""
+    waves = _load(file_name, ["outp", "outn", "loadp", "loadn", "vddh", "en", "ilp", "iln"])
     time = waves["time"]
+    vddh = waves["vddh"]
+    if not vddh[-1] > 0:
+        raise PostError(f"{file_name}: VDDH ends at {vddh[-1]:.6g} V, the supply never came up")
+    rising = crossings(time, waves["en"], 0.5 * np.max(waves["en"]), "rise")
+    if rising.size != 1:
+        raise PostError(f"{file_name}: EN rises {rising.size} times, the run must hold one burst")
+    enable = rising[0]
+    ready = enable + READY_S
+    stop = time[-1]
+    if stop - ready < RUNNING_S:
+        raise PostError(f"{file_name}: the run ends {(stop - ready) * 1e6:.6g} us after READY, "
+                        f"short of {RUNNING_S * 1e6:.6g} us")
+    half = vddh / 2
+    start = stop - RUNNING_S
+    running = all(
+        limit_cycle_running(time, waves[node], half, start, stop, 1.5e6, 3.0e6,
+                            low=0.1 * vddh[-1], high=0.9 * vddh[-1])
+        for node in ("outp", "outn"))
+    after_enable = time >= enable
+    il_peak = max(np.max(np.abs(waves[current][after_enable])) for current in ("ilp", "iln"))
+    ring = common_mode_deviation(time, waves["loadp"], waves["loadn"], half, ready, stop)
+    excursion = rail_excursion(time, [waves["loadp"], waves["loadn"]], vddh, enable, stop)
+    level = np.interp(enable, time, (waves["loadp"] + waves["loadn"] - vddh) / 2)
+    step = abs(float(level))
+    return [("running", int(running)), ("il_peak_ma", il_peak * 1e3), ("cm_ring_v", ring),
+            ("load_excursion_v", excursion), ("step_v", step)]
+
+
+def _precharge(file_name, names):
+    """The load common mode's distance from VDDH/2 when the precharge ends."""
+    waves = _load(file_name, names)
     final = waves["vddh"][-1]
     if not final > 0:
         raise PostError(f"{file_name}: VDDH ends at {final:.6g} V, the supply never came up")
-    start, stop = _last(waves, 5e-6)
-    half = waves["vddh"] / 2
-    running = all(
-        limit_cycle_running(time, waves[node], half, start, stop, 1.5e6, 3.0e6,
-                            low=0.1 * final, high=0.9 * final)
-        for node in ("outp", "outn"))
-    il_peak = max(np.max(np.abs(waves["ilp"])), np.max(np.abs(waves["iln"])))
-    ring = common_mode_deviation(time, waves["loadp"], waves["loadn"], half, start, stop)
-    return waves, running, il_peak, ring
+    level = (waves["loadp"][-1] + waves["loadn"][-1]) / 2
+    return waves, abs(level - final / 2)
 
 
 def startup():
-    common = ["outp", "outn", "loadp", "loadn", "vdd", "vddh", "ilp", "iln"]
-    gates = ["gpa", "gna", "gpb", "gnb"]
-    vddh_first, running_vddh, peak_vddh, ring_vddh = _startup_run("startup_vddh.raw",
-                                                                  common + gates)
-    _, running_vdd, peak_vdd, ring_vdd = _startup_run("startup_vdd.raw", common)
+    common = ["loadp", "loadn", "vdd", "vddh", "ilp", "iln"]
+    vddh_first, precharge_vddh = _precharge("startup_vddh_precharge.raw",
+                                            common + ["gpa", "gna", "gpb", "gnb"])
+    _, precharge_vdd = _precharge("startup_vdd_precharge.raw", common)
+    figures = []
+    for order in ("vddh", "vdd"):
+        figures += _burst_start(f"startup_{order}.raw")[:4]
 
     # VDDH up while VDD is still absent
     waves = vddh_first
     vddh = waves["vddh"]
     absent = (vddh > 0.9 * vddh[-1]) & (waves["vdd"] < 0.1)
     if not np.any(absent):
-        raise PostError("startup_vddh.raw: no interval with VDDH above 90 % of its final value "
-                        "while VDD is below 0.1 V")
+        raise PostError("startup_vddh_precharge.raw: no interval with VDDH above 90 % of its "
+                        "final value while VDD is below 0.1 V")
     gp_below = max(np.max((vddh - waves[gate])[absent]) for gate in ("gpa", "gpb"))
     gn_high = max(np.max(waves[gate][absent]) for gate in ("gna", "gnb"))
     il_off = max(np.max(np.abs(waves[current][absent])) for current in ("ilp", "iln"))
 
-    return [("running", int(running_vddh)), ("running", int(running_vdd)),
-            ("il_peak_ma", peak_vddh * 1e3), ("il_peak_ma", peak_vdd * 1e3),
-            ("cm_ring_v", ring_vddh), ("cm_ring_v", ring_vdd),
-            ("gp_below_vddh_v", gp_below), ("gn_high_v", gn_high),
-            ("il_off_peak_ma", il_off * 1e3)]
+    return sorted(figures, key=lambda figure: figure[0]) + [
+        ("precharge_error_v", precharge_vddh), ("precharge_error_v", precharge_vdd),
+        ("gp_below_vddh_v", gp_below), ("gn_high_v", gn_high),
+        ("il_off_peak_ma", il_off * 1e3)]
+
+
+HANDOFF_A = 0.1e-3  # inductor current a phase may hand on, since the next starts it from its DC value
+
+
+def burst():
+    # A gap case hands the stopped burst's loads on by .ic, which holds only once the inductor
+    # current has died away
+    if (_run_folder() / "burst_stop.raw").exists():
+        waves = _load("burst_stop.raw", ["ilp", "iln"])
+        left = max(abs(waves["ilp"][-1]), abs(waves["iln"][-1]))
+        if left > HANDOFF_A:
+            raise PostError(f"burst_stop.raw: {left * 1e3:.6g} mA still flows in an inductor when "
+                            f"the gap phase takes over, above {HANDOFF_A * 1e3:.6g} mA")
+    return _burst_start("burst.raw")
 
 
 def headroom():
@@ -163,7 +206,7 @@ def headroom():
 
 
 BENCHES = {"idle": idle, "tone": tone, "offset": offset, "driver": driver, "startup": startup,
-           "headroom": headroom}
+           "burst": burst, "headroom": headroom}
 
 
 def main(argv=None):

@@ -108,68 +108,140 @@ def test_driver(run_folder, order):
                                       for name, value in expected]
 
 
-def startup_run(path, vddh_first, running_b=True):
-    time = uneven_grid(0.0, 20e-6, 3e-9, seed=31)
+def precharge_run(path, vddh_first, level_error=0.02):
+    """Power-up with EN low, the loads charging towards VDDH/2 and ending level_error below it."""
+    time = uneven_grid(0.0, 1.0e-3, 50e-9, seed=31)
     vddh = 5.0 * np.clip(time / 2e-6, 0, 1)
     vdd = 1.8 * np.clip((time - 5e-6) / 1e-6, 0, 1)
     if not vddh_first:
         vddh, vdd = 5.0 * np.clip((time - 5e-6) / 1e-6, 0, 1), 1.8 * np.clip(time / 2e-6, 0, 1)
-    running = time > 8e-6
-    outp = np.where(running, 5.0 * (np.mod(time * 2.0e6, 1.0) < 0.5), 0.0)
-    outn = np.where(running & running_b, 5.0 * (np.mod(time * 2.2e6, 1.0) < 0.5), 0.0)
+    charge = 1 - np.exp(-np.clip(time - 6e-6, 0, None) / 150e-6)
+    final = 2.5 - level_error
+    load = final * charge / charge[-1]
 
-    # Gates hold the bridge off while VDD is absent, then switch
+    # Gates hold the bridge off while VDD is absent
     absent = time < 6e-6
-    gpa = np.where(absent, vddh - 0.05, 5.0 - outp)
-    gpb = np.where(absent, vddh - 0.12, 5.0 - outn)
-    gna = np.where(absent, 0.03, 5.0 - outp)
-    gnb = np.where(absent, np.where(time > 3e-6, 0.2, 0.0), 5.0 - outn)
-    ilp = np.where(absent, np.where((time > 3e-6) & (time < 3.1e-6), 0.4e-3, 0.0), 80e-3 * running)
-    iln = np.where(absent, 0.0, -95e-3 * (running & running_b))
-    # The common mode rings 0.4 V in one order and 0.25 V in the other, each peak late in the run
-    ring = 0.4 if vddh_first else 0.25
-    common = vddh / 2 + np.where(time > 16e-6, ring * np.sin(2 * np.pi * 125e3 * (time - 16e-6)), 0.0)
-    loadp = common + 0.3 * np.sin(2 * np.pi * 2.1e6 * time)
-    loadn = 2 * common - loadp
-    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(loadp)": loadp,
-               "v(loadn)": loadn, "v(vdd)": vdd, "v(vddh)": vddh,
-               "v(gpa)": gpa, "v(gna)": gna, "v(gpb)": gpb, "v(gnb)": gnb,
-               "i(ilp)": ilp, "i(iln)": iln}
+    gpa = np.where(absent, vddh - 0.05, vddh)
+    gpb = np.where(absent, vddh - 0.12, vddh)
+    gna = np.where(absent, 0.03, 0.0)
+    gnb = np.where(absent, np.where(time > 3e-6, 0.2, 0.0), 0.0)
+    ilp = np.where((time > 3e-6) & (time < 3.1e-6), 0.4e-3, 1e-6)
+    columns = {"time": time, "v(outp)": load, "v(outn)": load, "v(loadp)": load, "v(loadn)": load,
+               "v(vdd)": vdd, "v(vddh)": vddh, "v(gpa)": gpa, "v(gna)": gna, "v(gpb)": gpb,
+               "v(gnb)": gnb, "i(ilp)": ilp, "i(iln)": -ilp / 2}
     write_raw(path, columns)
 
 
+def burst_run(path, ring=0.2, running_b=True, peak_a=30e-3, peak_b=-35e-3, dip=0.1, en_edges=1,
+              stop=15.74e-6):
+    """A burst from EN at 0.5 us: the common mode starts 0.05 V low and rings late in the run."""
+    time = uneven_grid(0.0, stop, 3e-9, seed=33)
+    vddh = np.full_like(time, 5.0)
+    enable = 0.5e-6
+    en = np.where(time > enable, 1.8, 0.0)
+    if en_edges == 2:
+        en = np.where((time > 6e-6) & (time < 7e-6), 0.0, en)
+    running = time > enable
+    outp = np.where(running, 5.0 * (np.mod(time * 2.0e6, 1.0) < 0.5), 2.45)
+    outn = np.where(running & running_b, 5.0 * (np.mod(time * 2.2e6, 1.0) < 0.5), 2.45)
+    ilp = np.where(running, peak_a * np.sin(2 * np.pi * 2.0e6 * time), 0.0)
+    iln = np.where(running, peak_b * np.sin(2 * np.pi * 2.2e6 * time), 0.0)
+    # The ring starts after READY (10.74 us); one load dips below 0 V by dip before READY
+    settle = 2.5 - 0.05 * np.exp(-np.clip(time - enable, 0, None) / 1e-6)
+    late = np.where(time > 12e-6, ring * np.sin(2 * np.pi * 125e3 * (time - 12e-6)), 0.0)
+    common = np.where(running, settle + late, 2.45)
+    loadp = common + 0.3 * np.sin(2 * np.pi * 2.1e6 * time)
+    loadn = 2 * common - loadp
+    loadp = np.where((time > 2e-6) & (time < 2.2e-6), -dip, loadp)
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(loadp)": loadp,
+               "v(loadn)": loadn, "v(vddh)": vddh, "v(en)": en, "i(ilp)": ilp, "i(iln)": iln}
+    write_raw(path, columns)
+
+
+def startup_folder(folder, vddh_first=True):
+    precharge_run(folder / "startup_vddh_precharge.raw", vddh_first=vddh_first, level_error=0.02)
+    precharge_run(folder / "startup_vdd_precharge.raw", vddh_first=False, level_error=-0.04)
+    burst_run(folder / "startup_vddh.raw", ring=0.2, peak_a=30e-3, peak_b=-35e-3, dip=0.1)
+    burst_run(folder / "startup_vdd.raw", ring=0.12, running_b=False, peak_a=-41e-3, peak_b=20e-3,
+              dip=0.25)
+
+
 def test_startup(run_folder):
-    startup_run(run_folder / "startup_vddh.raw", vddh_first=True)
-    startup_run(run_folder / "startup_vdd.raw", vddh_first=False, running_b=False)
+    startup_folder(run_folder)
     result = run_post("startup", run_folder)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == [
+        ("cm_ring_v", pytest.approx(0.2, rel=1e-2)), ("cm_ring_v", pytest.approx(0.12, rel=1e-2)),
+        ("il_peak_ma", pytest.approx(35.0, rel=1e-3)), ("il_peak_ma", pytest.approx(41.0, rel=1e-3)),
+        ("load_excursion_v", pytest.approx(0.1)), ("load_excursion_v", pytest.approx(0.25)),
         ("running", 1), ("running", 0),
-        ("il_peak_ma", pytest.approx(95.0)), ("il_peak_ma", pytest.approx(80.0)),
-        ("cm_ring_v", pytest.approx(0.4, rel=1e-3)), ("cm_ring_v", pytest.approx(0.25, rel=1e-3)),
+        ("precharge_error_v", pytest.approx(0.02, abs=1e-6)),
+        ("precharge_error_v", pytest.approx(0.04, abs=1e-6)),
         ("gp_below_vddh_v", pytest.approx(0.12)), ("gn_high_v", pytest.approx(0.2)),
         ("il_off_peak_ma", pytest.approx(0.4)),
     ]
 
 
+def test_burst(run_folder):
+    burst_run(run_folder / "burst.raw", ring=0.15, peak_a=-44e-3, peak_b=43e-3, dip=-0.5)
+    result = run_post("burst", run_folder)
+    assert result.returncode == 0, result.stderr
+    # The dip stops 0.5 V above VSS, nearer a rail than the ring's top (2.95 V) comes to VDDH
+    assert figures(result.stdout) == [
+        ("running", 1), ("il_peak_ma", pytest.approx(44.0, rel=1e-3)),
+        ("cm_ring_v", pytest.approx(0.15, rel=1e-2)), ("load_excursion_v", pytest.approx(-0.5)),
+        ("step_v", pytest.approx(0.05, rel=1e-2)),
+    ]
+
+
+def stop_run(path, current_left):
+    time = uneven_grid(0.0, 5e-6, 3e-9, seed=35)
+    decay = np.where(time < 3e-6, 8e-3 * np.sin(2 * np.pi * 2e6 * time), current_left)
+    write_raw(path, {"time": time, "i(ilp)": decay, "i(iln)": -decay / 3})
+
+
+def test_burst_after_a_gap_reads_the_burst(run_folder):
+    stop_run(run_folder / "burst_stop.raw", 2e-6)
+    burst_run(run_folder / "burst.raw", ring=0.15, peak_a=-44e-3, peak_b=43e-3, dip=-0.5)
+    result = run_post("burst", run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)[1] == ("il_peak_ma", pytest.approx(44.0, rel=1e-3))
+
+
+@pytest.mark.parametrize("left", [0.3e-3, -0.3e-3])
+def test_burst_fails_when_the_gap_takes_over_a_flowing_current(run_folder, left):
+    stop_run(run_folder / "burst_stop.raw", left)
+    burst_run(run_folder / "burst.raw")
+    assert_failed(run_post("burst", run_folder), "still flows in an inductor")
+
+
+def test_burst_fails_with_two_bursts_in_the_run(run_folder):
+    burst_run(run_folder / "burst.raw", en_edges=2)
+    assert_failed(run_post("burst", run_folder), "EN rises 2 times")
+
+
+def test_burst_fails_when_the_run_ends_before_ready_plus_5_us(run_folder):
+    burst_run(run_folder / "burst.raw", stop=14e-6)
+    assert_failed(run_post("burst", run_folder), "after READY")
+
+
 def test_startup_fails_without_an_interval_before_vdd(run_folder):
     # VDD comes up first in both files, so VDDH never stands alone
-    startup_run(run_folder / "startup_vddh.raw", vddh_first=False)
-    startup_run(run_folder / "startup_vdd.raw", vddh_first=False)
+    startup_folder(run_folder, vddh_first=False)
     assert_failed(run_post("startup", run_folder), "no interval with VDDH above 90 %")
 
 
 def test_startup_fails_without_the_load_nodes(run_folder):
-    startup_run(run_folder / "startup_vddh.raw", vddh_first=True)
+    startup_folder(run_folder)
     plot = read_raw(run_folder / "startup_vddh.raw")[0]
     columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "v(loadn)"}
-    startup_run(run_folder / "startup_vdd.raw", vddh_first=False)
     write_raw(run_folder / "startup_vddh.raw", columns)
     assert_failed(run_post("startup", run_folder), "missing loadn")
 
 
 def test_startup_fails_with_a_file_missing(run_folder):
-    startup_run(run_folder / "startup_vddh.raw", vddh_first=True)
+    startup_folder(run_folder)
+    (run_folder / "startup_vdd.raw").unlink()
     assert_failed(run_post("startup", run_folder), "startup_vdd.raw: no such raw file")
 
 
