@@ -167,6 +167,31 @@ def common_mode_deviation(t, a, b, reference, start, stop):
     return float(np.max(np.abs(np.concatenate((ends, deviation[inside])))))
 
 
+# PEAKS
+
+def peak_over(t, v, start, stop):
+    """Largest value of the trace over start to stop, its ends interpolated."""
+    t, v = _trace(t, v)
+    _check_window(t, start, stop)
+    if not np.all(np.isfinite(v)):
+        raise MeasurementError("the trace holds values that are not finite")
+    inside = (t > start) & (t < stop)
+    ends = np.interp([start, stop], t, v)
+    return float(np.max(np.concatenate((ends, v[inside]))))
+
+
+def band_excursion(t, v, low, high, start, stop):
+    """Largest excursion of v below low or above high over the window.
+
+    It reads negative, the least clearance, while v stays inside the band.
+    low and high may be scalars or traces.
+    """
+    t, v = _trace(t, v)
+    low = np.broadcast_to(np.asarray(low, dtype=float), t.shape)
+    high = np.broadcast_to(np.asarray(high, dtype=float), t.shape)
+    return peak_over(t, np.maximum(low - v, v - high), start, stop)
+
+
 # COHERENT SPECTRUM
 
 @dataclass(frozen=True)

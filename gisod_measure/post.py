@@ -1,12 +1,13 @@
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasurementError, coherent_spectrum, common_mode_deviation, driver_edges,
-                      differential_offset, frequency, limit_cycle_running, signed_gain,
-                      supply_power, whole_cycles)
+from .measure import (MeasurementError, band_excursion, coherent_spectrum, common_mode_deviation,
+                      driver_edges, differential_offset, frequency, limit_cycle_running, peak_over,
+                      signed_gain, supply_power, whole_cycles)
 from .devices import DeviceError, saturation_margins, show_table
 from .raw import RawFileError, load_vectors
 
@@ -162,8 +163,63 @@ def headroom():
     return [("sat_margin_mv", min(margins.values()) * 1e3)]
 
 
+# EN LOW
+
+# ngspice falls back to a transient operating point without an error, and its end state need not
+# be the circuit's DC solution, so a run that took it is refused.
+_TRANSIENT_OP = re.compile(r"\btransient op\b", re.IGNORECASE)
+
+
+def _operating_point():
+    path = _run_folder() / "run.log"
+    if not path.is_file():
+        raise PostError(f"{path} is missing, so the operating point cannot be checked")
+    log = path.read_text(errors="replace")
+    if _TRANSIENT_OP.search(log):
+        raise PostError(f"{path}: the operating point did not converge, ngspice fell back to a "
+                        f"transient operating point")
+    if "Initial Transient Solution" not in log:
+        raise PostError(f"{path} holds no initial transient solution, so no transient started "
+                        f"from an operating point")
+
+
+def _all_supplies(waves):
+    return _supplies(waves) + [(waves["vcm"], waves["ivcm"])]
+
+
+def receive():
+    _operating_point()
+    waves = _load("receive.raw", ["loadp", "loadn", "vdd", "vddh", "vcm", "ivdd", "ivddh", "ivcm",
+                                  "ilp", "iln"])
+    time = waves["time"]
+    start, stop = _last(waves, 2 / TONE_HZ)
+
+    power = _positive_power(supply_power(time, _all_supplies(waves), start, stop),
+                            "in the receive state")
+    pin = max(peak_over(time, np.abs(waves[current]), start, stop) for current in ("ilp", "iln"))
+    excursion = max(band_excursion(time, waves[load], 0.0, waves["vddh"], start, stop)
+                    for load in ("loadp", "loadn"))
+    return [("rx_power_mw", power * 1e3), ("rx_pin_current_ua", pin * 1e6),
+            ("rx_load_excursion_v", excursion)]
+
+
+def sleep():
+    _operating_point()
+    waves = _load("sleep.raw", ["vdd", "vddh", "vcm", "ivdd", "ivddh", "ivcm",
+                                "gpa", "gna", "gpb", "gnb"])
+    time = waves["time"]
+    start, stop = time[0], time[-1]
+
+    power = _positive_power(supply_power(time, _all_supplies(waves), start, stop), "in sleep")
+    gp_below = max(peak_over(time, waves["vddh"] - waves[gate], start, stop)
+                   for gate in ("gpa", "gpb"))
+    gn_high = max(peak_over(time, waves[gate], start, stop) for gate in ("gna", "gnb"))
+    return [("sleep_power_mw", power * 1e3), ("gp_below_vddh_v", gp_below),
+            ("gn_high_v", gn_high)]
+
+
 BENCHES = {"idle": idle, "tone": tone, "offset": offset, "driver": driver, "startup": startup,
-           "headroom": headroom}
+           "headroom": headroom, "receive": receive, "sleep": sleep}
 
 
 def main(argv=None):

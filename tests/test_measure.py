@@ -5,6 +5,7 @@ from conftest import driver_cycle, driver_waves, uneven_grid
 from gisod_measure import (MeasurementError, coherent_spectrum, common_mode_deviation,
                            crossings, cycle_mean, differential_offset, driver_edges, frequency, limit_cycle_running,
                            mean_over, signed_gain, supply_power)
+from gisod_measure.measure import band_excursion, peak_over
 
 
 def square(time, hz, delay=0.0, high=5.0, edge=3e-9):
@@ -348,3 +349,58 @@ def test_common_mode_failures():
         common_mode_deviation(time, garbled, loadn, 2.5, 0.0, 20e-6)
     with pytest.raises(ValueError, match="equal length"):
         common_mode_deviation(time, loadp[:-5], loadn, 2.5, 15e-6, 20e-6)
+
+
+# PEAKS AND EXCURSIONS
+
+def test_peak_of_a_sine():
+    time = uneven_grid(0.0, 3e-6, 1e-9, seed=13)
+    wave = 0.7 * np.sin(2 * np.pi * 1e6 * time) - 0.2
+    assert peak_over(time, wave, 1e-6, 2e-6) == pytest.approx(0.5, abs=1e-5)
+    assert peak_over(time, -wave, 1e-6, 2e-6) == pytest.approx(0.9, abs=1e-5)
+
+
+def test_peak_interpolates_the_window_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 10.0, 0.0])
+    assert peak_over(time, wave, 0.0, 0.5) == pytest.approx(5.0)
+    assert peak_over(time, wave, 1.5, 2.0) == pytest.approx(5.0)
+    assert peak_over(time, wave, 0.5, 1.5) == pytest.approx(10.0)
+
+
+def test_peak_failures():
+    time = np.linspace(0.0, 1e-6, 101)
+    wave = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(MeasurementError, match="the run covers"):
+        peak_over(time, wave, 0.5e-6, 2e-6)
+    garbled = wave.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        peak_over(time, garbled, 0.0, 1e-6)
+
+
+def band_trace(below, above):
+    """2.5 V +- 1.4 V at 100 kHz, dipping below 0 V by below at 12 us and above 5 V by above at 17 us."""
+    time = uneven_grid(0.0, 20e-6, 20e-9, seed=17)
+    wave = 2.5 + 1.4 * np.sin(2 * np.pi * 100e3 * time)
+    wave = np.where(np.abs(time - 12e-6) < 0.1e-6, -below, wave)
+    wave = np.where(np.abs(time - 17e-6) < 0.1e-6, 5.0 + above, wave)
+    return time, wave
+
+
+@pytest.mark.parametrize("below, above", [(0.2, 0.5), (0.5, 0.2)])
+def test_excursion_picks_the_worst_side_in_both_orders(below, above):
+    time, wave = band_trace(below, above)
+    assert band_excursion(time, wave, 0.0, 5.0, 10e-6, 20e-6) == pytest.approx(0.5)
+
+
+def test_excursion_below_ground_alone():
+    time, wave = band_trace(0.25, -1.0)
+    assert band_excursion(time, wave, 0.0, 5.0, 10e-6, 20e-6) == pytest.approx(0.25)
+
+
+def test_excursion_inside_the_band_reads_negative():
+    time, wave = band_trace(-1.1, -1.1)
+    assert band_excursion(time, wave, 0.0, 5.0, 0.0, 20e-6) == pytest.approx(-1.1, abs=1e-4)
+    high = np.full_like(time, 4.0)
+    assert band_excursion(time, wave, 0.0, high, 0.0, 20e-6) == pytest.approx(-0.1, abs=1e-4)

@@ -212,3 +212,184 @@ def test_unknown_bench(run_folder):
     assert result.returncode == 2
     assert "usage" in result.stderr
     assert result.stdout == ""
+
+
+# EN LOW
+
+CONVERGED_LOG = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
+                 "Initial Transient Solution\n--------------------------\n")
+
+
+def test_receive_on_an_ngspice_run():
+    result = run_post("receive", CASES / "receive_run")
+    assert result.returncode == 0, result.stderr
+    # 1.8 mW from VDD and 1 mW from VDDH less the 27 uW that VCM sinks, 80 uA against 60 uA,
+    # and loadp swings to 1.1 V from both rails
+    assert figures(result.stdout) == [("rx_power_mw", pytest.approx(2.773, rel=1e-4)),
+                                      ("rx_pin_current_ua", pytest.approx(80.0, rel=1e-3)),
+                                      ("rx_load_excursion_v", pytest.approx(-1.1, abs=1e-3))]
+
+
+def test_sleep_after_a_transient_operating_point_fails():
+    assert_failed(run_post("sleep", CASES / "fallback_run"), "transient operating point")
+
+
+def bump(time, at, height):
+    return np.where(np.abs(time - at) < 0.2e-6, height, 0.0)
+
+
+def hold(trace, time, at, level):
+    """The trace held at level for 0.4 us around at, or unchanged for a level of None."""
+    if level is None:
+        return trace
+    return np.where(np.abs(time - at) < 0.2e-6, level, trace)
+
+
+def receive_run(folder, pins=(80e-6, 60e-6), loadp_at=(None, None), loadn_at=(None, None),
+                log=CONVERGED_LOG, stop=30e-6):
+    time = uneven_grid(0.0, stop, 20e-9, seed=41)
+    angle = 2 * np.pi * 100e3 * time
+    ones = np.ones_like(time)
+    # The first period holds a start transient that the window must leave out
+    start = time < 10e-6
+    loadp = hold(2.5 + 1.4 * np.sin(angle), time, 5e-6, -3.0)
+    loadn = hold(2.5 - 1.2 * np.sin(angle), time, 6e-6, 8.0)
+    loadp = hold(hold(loadp, time, 14e-6, loadp_at[0]), time, 24e-6, loadp_at[1])
+    loadn = hold(hold(loadn, time, 18e-6, loadn_at[0]), time, 27e-6, loadn_at[1])
+    columns = {
+        "time": time, "v(loadp)": loadp, "v(loadn)": loadn,
+        "v(vdd)": 1.8 * ones, "v(vddh)": 5.0 * ones, "v(vcm)": 0.9 * ones,
+        "i(ivdd)": np.where(start, -3e-3, -1e-3),
+        "i(ivddh)": -0.2e-3 * (1 + 0.5 * np.sin(angle)),
+        "i(ivcm)": 30e-6 * ones,
+        "i(ilp)": pins[0] * np.sin(angle) + bump(time, 5e-6, 500e-6),
+        "i(iln)": -pins[1] * np.sin(angle + 0.3) - bump(time, 7e-6, 400e-6),
+    }
+    write_raw(folder / "receive.raw", columns)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("pins", [(80e-6, 60e-6), (60e-6, 80e-6)])
+def test_receive(run_folder, pins):
+    receive_run(run_folder, pins)
+    result = run_post("receive", run_folder)
+    assert result.returncode == 0, result.stderr
+    # Over the last two periods: 1.8 mW from VDD and 1 mW from VDDH less the 27 uW that VCM sinks,
+    # and loadp within 1.1 V of both rails
+    assert figures(result.stdout) == [("rx_power_mw", pytest.approx(2.773, rel=1e-4)),
+                                      ("rx_pin_current_ua", pytest.approx(80.0, rel=1e-3)),
+                                      ("rx_load_excursion_v", pytest.approx(-1.1, abs=1e-3))]
+
+
+@pytest.mark.parametrize("loadp_at, loadn_at, worst", [
+    ((-0.2, None), (5.5, None), 0.5),     # loadp below ground, loadn above VDDH
+    ((None, 5.2), (None, -0.5), 0.5),     # loadp above VDDH, loadn below ground
+    ((-0.25, None), (None, None), 0.25),
+    ((None, 4.7), (0.6, None), -0.3),     # both inside, loadp nearest a rail
+])
+def test_receive_load_excursion(run_folder, loadp_at, loadn_at, worst):
+    receive_run(run_folder, loadp_at=loadp_at, loadn_at=loadn_at)
+    result = run_post("receive", run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)[2] == ("rx_load_excursion_v", pytest.approx(worst, abs=1e-6))
+
+
+def test_receive_after_a_transient_operating_point_fails(run_folder):
+    receive_run(run_folder, log=CONVERGED_LOG + "Note: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+    assert_failed(run_post("receive", run_folder), "transient operating point")
+
+
+def test_receive_without_a_run_log_fails(run_folder):
+    receive_run(run_folder, log=None)
+    assert_failed(run_post("receive", run_folder), "run.log is missing")
+
+
+def test_receive_without_an_initial_solution_fails(run_folder):
+    receive_run(run_folder, log="Note: Simulation executed from .control section\n")
+    assert_failed(run_post("receive", run_folder), "no initial transient solution")
+
+
+def test_receive_with_a_run_too_short_fails(run_folder):
+    receive_run(run_folder, stop=15e-6)
+    assert_failed(run_post("receive", run_folder), "shorter than")
+
+
+def test_receive_without_its_raw_file_fails(run_folder):
+    (run_folder / "run.log").write_text(CONVERGED_LOG)
+    assert_failed(run_post("receive", run_folder), "receive.raw: no such raw file")
+
+
+@pytest.mark.parametrize("corrupt, message", [("garbled_points.raw", "garbled header"),
+                                              ("truncated_tail.raw", "truncated")])
+def test_receive_with_a_corrupt_raw_file_fails(run_folder, corrupt, message):
+    (run_folder / "run.log").write_text(CONVERGED_LOG)
+    shutil.copy(CASES / "corrupt" / corrupt, run_folder / "receive.raw")
+    assert_failed(run_post("receive", run_folder), message)
+
+
+def test_receive_without_the_vcm_current_fails(run_folder):
+    receive_run(run_folder)
+    plot = read_raw(run_folder / "receive.raw")[0]
+    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "i(ivcm)"}
+    write_raw(run_folder / "receive.raw", columns)
+    assert_failed(run_post("receive", run_folder), "missing ivcm")
+
+
+def sleep_run(folder, gp_drops=(2e-3, 5e-3), gn_levels=(1e-3, 3e-3), log=CONVERGED_LOG):
+    time = uneven_grid(0.0, 20e-6, 100e-9, seed=51)
+    ones = np.ones_like(time)
+    vddh = 5.0 * ones
+    columns = {
+        "time": time, "v(vdd)": 1.8 * ones, "v(vddh)": vddh, "v(vcm)": 0.9 * ones,
+        "i(ivdd)": -10e-9 * ones, "i(ivddh)": -25e-9 * ones, "i(ivcm)": -4.2e-6 * ones,
+        "v(gpa)": vddh - bump(time, 6e-6, gp_drops[0]),
+        "v(gpb)": vddh - bump(time, 9e-6, gp_drops[1]),
+        "v(gna)": bump(time, 12e-6, gn_levels[0]),
+        "v(gnb)": bump(time, 15e-6, gn_levels[1]),
+    }
+    write_raw(folder / "sleep.raw", columns)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("gp_drops, gn_levels", [((2e-3, 5e-3), (1e-3, 3e-3)),
+                                                 ((5e-3, 2e-3), (3e-3, 1e-3))])
+def test_sleep(run_folder, gp_drops, gn_levels):
+    sleep_run(run_folder, gp_drops, gn_levels)
+    result = run_post("sleep", run_folder)
+    assert result.returncode == 0, result.stderr
+    # 18 nW from VDD, 125 nW from VDDH and 3.78 uW from VCM
+    assert figures(result.stdout) == [("sleep_power_mw", pytest.approx(3.923e-3, rel=1e-4)),
+                                      ("gp_below_vddh_v", pytest.approx(5e-3, rel=1e-6)),
+                                      ("gn_high_v", pytest.approx(3e-3, rel=1e-6))]
+
+
+def test_sleep_with_a_gate_above_its_rail(run_folder):
+    # GP above VDDH and GN below ground count for nothing, and both rest exactly at their rails
+    sleep_run(run_folder, gp_drops=(-0.1, -0.2), gn_levels=(-0.1, -0.2))
+    result = run_post("sleep", run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)[1:] == [("gp_below_vddh_v", pytest.approx(0.0, abs=1e-12)),
+                                          ("gn_high_v", pytest.approx(0.0, abs=1e-12))]
+
+
+def test_sleep_after_a_transient_operating_point_in_the_log_fails(run_folder):
+    sleep_run(run_folder, log="Warning: source stepping failed\nNote: Transient op started\n"
+              "Note: Transient op finished successfully\n" + CONVERGED_LOG)
+    assert_failed(run_post("sleep", run_folder), "transient operating point")
+
+
+def test_sleep_without_a_gate_fails(run_folder):
+    sleep_run(run_folder)
+    plot = read_raw(run_folder / "sleep.raw")[0]
+    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "v(gnb)"}
+    write_raw(run_folder / "sleep.raw", columns)
+    assert_failed(run_post("sleep", run_folder), "missing gnb")
+
+
+def test_sleep_with_a_truncated_raw_file_fails(run_folder):
+    (run_folder / "run.log").write_text(CONVERGED_LOG)
+    shutil.copy(CASES / "corrupt" / "truncated_idle.raw", run_folder / "sleep.raw")
+    assert_failed(run_post("sleep", run_folder), "truncated")

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Generates every raw file in this folder: runs the decks here in ngspice,
-then cuts and corrupts copies of their output for the reader's failure tests.
+"""Generates every raw file and run log in this folder: runs the decks here in
+ngspice, then cuts and corrupts copies of their output for the reader's failure
+tests. Named decks are run alone.
 
-    python3 tests/cases/generate.py
+    python3 tests/cases/generate.py [DECK ...]
 """
 
 import os
@@ -16,25 +17,32 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CORRUPT = HERE / "corrupt"
 
-# deck: {file it writes: where it goes, relative to this folder}
+# ngspice's console output, kept as the run log that signoff leaves in a run folder
+LOG = "run.log"
+
+# deck: {file it writes, or LOG: where it goes, relative to this folder}
 DECKS = {
     "divider.sp": {"divider.raw": "divider.raw", "divider_ascii.raw": "divider_ascii.raw",
                    "divider_ac.raw": "divider_ac.raw"},
     "idle_run.sp": {"idle.raw": "idle_run/idle.raw"},
     "offset_run.sp": {"offset.raw": "offset_run/offset.raw"},
+    "receive_run.sp": {"receive.raw": "receive_run/receive.raw", LOG: "receive_run/run.log"},
+    "fallback_run.sp": {"sleep.raw": "fallback_run/sleep.raw", LOG: "fallback_run/run.log"},
 }
 
 
-def simulate():
-    for deck, outputs in DECKS.items():
+def simulate(decks):
+    for deck in decks:
         with tempfile.TemporaryDirectory() as folder:
             shutil.copy(HERE / deck, folder)
             # An empty HOME keeps a user's .spiceinit out of the run
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                                    text=True, env=dict(os.environ, HOME=folder))
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                    stderr=subprocess.STDOUT, text=True,
+                                    env=dict(os.environ, HOME=folder))
             if result.returncode != 0:
-                sys.exit(f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}")
-            for written, target in outputs.items():
+                sys.exit(f"ngspice failed on {deck}:\n{result.stdout}")
+            (Path(folder) / LOG).write_text(result.stdout)
+            for written, target in DECKS[deck].items():
                 destination = HERE / target
                 destination.parent.mkdir(parents=True, exist_ok=True)
                 shutil.copy(Path(folder) / written, destination)
@@ -90,5 +98,9 @@ def corrupt():
 
 
 if __name__ == "__main__":
-    simulate()
+    chosen = sys.argv[1:] or list(DECKS)
+    unknown = [deck for deck in chosen if deck not in DECKS]
+    if unknown:
+        sys.exit(f"no such deck: {', '.join(unknown)}")
+    simulate(chosen)
     corrupt()

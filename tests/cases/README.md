@@ -1,9 +1,12 @@
 # Test inputs
 
-The decks here (divider.sp, idle_run.sp, offset_run.sp) are written by hand. Every raw file, including
-those under corrupt/, idle_run/ and offset_run/, is generated from them by generate.py, which runs
-ngspice and then cuts or corrupts copies for the reader's failure tests. Run it again after changing a
-deck.
+The decks here (divider.sp, idle_run.sp, offset_run.sp, receive_run.sp, fallback_run.sp) are written by
+hand. Every raw file, including those under corrupt/, idle_run/, offset_run/, receive_run/ and
+fallback_run/, is generated from them by generate.py, which runs ngspice and then cuts or corrupts copies
+for the reader's failure tests. Run it again after changing a deck, naming that deck to leave the other
+files as they are. The run.log files under receive_run/ and fallback_run/ are ngspice's console output
+of the same runs. The fallback deck has no operating point, so its log shows ngspice's transient
+fallback.
 
 The files under headroom_run/ are written by hand: a netlist cut to the op-amp's and the comparator's
 input stages, as the schematic and the extraction write them, and the device listing that ngspice's
