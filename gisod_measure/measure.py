@@ -167,26 +167,29 @@ def common_mode_deviation(t, a, b, reference, start, stop):
     return float(np.max(np.abs(np.concatenate((ends, deviation[inside])))))
 
 
-def rail_excursion(t, nodes, top, start, stop):
-    """Largest excursion of any node below 0 V or above top over the window, top a scalar or a trace.
+# PEAKS
 
-    Negative when every node stays inside the rails, by its least distance to the nearer one.
-    """
-    if not nodes:
-        raise ValueError("no nodes given")
-    t = np.asarray(t, dtype=float)
-    top = np.broadcast_to(np.asarray(top, dtype=float), t.shape)
+def peak_over(t, v, start, stop):
+    """Largest value of the trace over start to stop, its ends interpolated."""
+    t, v = _trace(t, v)
     _check_window(t, start, stop)
-    inside = (t >= start) & (t <= stop)
-    if not np.any(inside):
-        raise MeasurementError(f"no samples between {start:.6g} s and {stop:.6g} s")
-    worst = -np.inf
-    for node in nodes:
-        _, v = _trace(t, node)
-        if not np.all(np.isfinite(v[inside])):
-            raise MeasurementError("a node holds values that are not finite")
-        worst = max(worst, np.max(-v[inside]), np.max(v[inside] - top[inside]))
-    return float(worst)
+    if not np.all(np.isfinite(v)):
+        raise MeasurementError("the trace holds values that are not finite")
+    inside = (t > start) & (t < stop)
+    ends = np.interp([start, stop], t, v)
+    return float(np.max(np.concatenate((ends, v[inside]))))
+
+
+def band_excursion(t, v, low, high, start, stop):
+    """Largest excursion of v below low or above high over the window.
+
+    It reads negative, the least clearance, while v stays inside the band.
+    low and high may be scalars or traces.
+    """
+    t, v = _trace(t, v)
+    low = np.broadcast_to(np.asarray(low, dtype=float), t.shape)
+    high = np.broadcast_to(np.asarray(high, dtype=float), t.shape)
+    return peak_over(t, np.maximum(low - v, v - high), start, stop)
 
 
 # COHERENT SPECTRUM

@@ -4,7 +4,8 @@ from conftest import driver_cycle, driver_waves, uneven_grid
 
 from gisod_measure import (MeasurementError, coherent_spectrum, common_mode_deviation,
                            crossings, cycle_mean, differential_offset, driver_edges, frequency, limit_cycle_running,
-                           mean_over, rail_excursion, signed_gain, supply_power)
+                           mean_over, signed_gain, supply_power)
+from gisod_measure.measure import band_excursion, peak_over
 
 
 def square(time, hz, delay=0.0, high=5.0, edge=3e-9):
@@ -350,43 +351,56 @@ def test_common_mode_failures():
         common_mode_deviation(time, loadp[:-5], loadn, 2.5, 15e-6, 20e-6)
 
 
-# RAIL EXCURSION
+# PEAKS AND EXCURSIONS
 
-def test_excursion_known_answer():
-    time = np.linspace(0, 10e-6, 1001)
-    inside = 2.5 + 1.0 * np.sin(2 * np.pi * 1e5 * time)
-    below = inside - 1.8
-    assert rail_excursion(time, [inside], 5.0, 0, 10e-6) == pytest.approx(-1.5, abs=1e-3)
-    assert rail_excursion(time, [below], 5.0, 0, 10e-6) == pytest.approx(0.3, abs=1e-3)
-    above = inside + 2.2
-    assert rail_excursion(time, [above], 5.0, 0, 10e-6) == pytest.approx(0.7, abs=1e-3)
+def test_peak_of_a_sine():
+    time = uneven_grid(0.0, 3e-6, 1e-9, seed=13)
+    wave = 0.7 * np.sin(2 * np.pi * 1e6 * time) - 0.2
+    assert peak_over(time, wave, 1e-6, 2e-6) == pytest.approx(0.5, abs=1e-5)
+    assert peak_over(time, -wave, 1e-6, 2e-6) == pytest.approx(0.9, abs=1e-5)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_excursion_picks_the_worst_node_in_both_orders(order):
-    time = np.linspace(0, 10e-6, 1001)
-    low = 2.5 - 2.9 * np.sin(2 * np.pi * 1e5 * time) ** 2
-    high = 2.5 + 2.6 * np.sin(2 * np.pi * 1e5 * time) ** 2
-    nodes = [low, high] if order == 0 else [high, low]
-    assert rail_excursion(time, nodes, 5.0, 0, 10e-6) == pytest.approx(0.4, abs=2e-3)
+def test_peak_interpolates_the_window_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 10.0, 0.0])
+    assert peak_over(time, wave, 0.0, 0.5) == pytest.approx(5.0)
+    assert peak_over(time, wave, 1.5, 2.0) == pytest.approx(5.0)
+    assert peak_over(time, wave, 0.5, 1.5) == pytest.approx(10.0)
 
 
-def test_excursion_reads_the_window_only_and_follows_the_supply():
-    time = np.linspace(0, 10e-6, 1001)
-    node = np.where(time < 5e-6, -1.0, 4.9)
-    assert rail_excursion(time, [node], 5.0, 6e-6, 10e-6) == pytest.approx(-0.1, abs=1e-9)
-    sagging = np.full_like(time, 4.7)
-    assert rail_excursion(time, [node], sagging, 6e-6, 10e-6) == pytest.approx(0.2, abs=1e-9)
-
-
-def test_excursion_failures():
-    time = np.linspace(0, 10e-6, 1001)
-    node = np.full_like(time, 2.5)
+def test_peak_failures():
+    time = np.linspace(0.0, 1e-6, 101)
+    wave = np.sin(2 * np.pi * 1e6 * time)
     with pytest.raises(MeasurementError, match="the run covers"):
-        rail_excursion(time, [node], 5.0, 0, 12e-6)
-    garbled = node.copy()
-    garbled[500] = np.nan
+        peak_over(time, wave, 0.5e-6, 2e-6)
+    garbled = wave.copy()
+    garbled[50] = np.nan
     with pytest.raises(MeasurementError, match="not finite"):
-        rail_excursion(time, [garbled], 5.0, 0, 10e-6)
-    with pytest.raises(ValueError, match="no nodes"):
-        rail_excursion(time, [], 5.0, 0, 10e-6)
+        peak_over(time, garbled, 0.0, 1e-6)
+
+
+def band_trace(below, above):
+    """2.5 V +- 1.4 V at 100 kHz, dipping below 0 V by below at 12 us and above 5 V by above at 17 us."""
+    time = uneven_grid(0.0, 20e-6, 20e-9, seed=17)
+    wave = 2.5 + 1.4 * np.sin(2 * np.pi * 100e3 * time)
+    wave = np.where(np.abs(time - 12e-6) < 0.1e-6, -below, wave)
+    wave = np.where(np.abs(time - 17e-6) < 0.1e-6, 5.0 + above, wave)
+    return time, wave
+
+
+@pytest.mark.parametrize("below, above", [(0.2, 0.5), (0.5, 0.2)])
+def test_excursion_picks_the_worst_side_in_both_orders(below, above):
+    time, wave = band_trace(below, above)
+    assert band_excursion(time, wave, 0.0, 5.0, 10e-6, 20e-6) == pytest.approx(0.5)
+
+
+def test_excursion_below_ground_alone():
+    time, wave = band_trace(0.25, -1.0)
+    assert band_excursion(time, wave, 0.0, 5.0, 10e-6, 20e-6) == pytest.approx(0.25)
+
+
+def test_excursion_inside_the_band_reads_negative():
+    time, wave = band_trace(-1.1, -1.1)
+    assert band_excursion(time, wave, 0.0, 5.0, 0.0, 20e-6) == pytest.approx(-1.1, abs=1e-4)
+    high = np.full_like(time, 4.0)
+    assert band_excursion(time, wave, 0.0, high, 0.0, 20e-6) == pytest.approx(-0.1, abs=1e-4)
