@@ -126,11 +126,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M11 W=8 L=1 nf=1 mult=1 model=n
 C {devices/lab_pin.sym} 860 260 0 1 {name=l16 lab=VSS}
 T {mirror of the bench current from NB; with no
 bench current HG rises and the header turns off} 960 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 100 0 0 {name=M12 W=200 L=0.15 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1880 100 0 0 {name=M12 W=200 L=0.15 nf=10 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1960 100 0 1 {name=l17 lab=VDD}
 T {comparator supply header, a few
-ohms, so the unbiased comparator
-draws nothing in sleep} 2060 60 0 0 0.2 0.2 {}
+ohms; high threshold, so it leaks
+little while off in sleep} 2060 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 260 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 260 0 1 {name=l21 lab=VSS}
+T {holds VDDC at VSS while the header is
+off, so the comparator's outputs rest low
+and the driver's shifter draws nothing} 2380 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 300 380 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 300 260 0 0 {name=l20 lab=NB}
@@ -151,4 +156,11 @@ N 1800 100 1860 100 {lab=HG}
 N 1900 0 1900 70 {lab=VDD}
 N 1900 100 1960 100 {lab=VDD}
 N 1900 130 1900 180 {lab=VDDC}
-N 1900 180 2500 180 {lab=VDDC}
+N 1900 180 2200 180 {lab=VDDC}
+N 2200 180 2500 180 {lab=VDDC}
+N 2200 180 2200 230 {lab=VDDC}
+N 1800 180 1800 260 {lab=HG}
+N 1800 260 2160 260 {lab=HG}
+N 2200 260 2260 260 {lab=VSS}
+N 2200 290 2200 380 {lab=VSS}
+N 800 380 2200 380 {lab=VSS}
