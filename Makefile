@@ -24,11 +24,14 @@ CELLS := $(patsubst xschem/%.sch,%,$(SCHEMATICS))
 netlist-compare: netlists tools/compare_netlists.py
 	@rm -rf build/xschem_ref && mkdir -p build/xschem_ref/sch $(HOME)/.xschem
 	@for cell in $(CELLS); do \
+	  if ! git cat-file -e $(REF):xschem/$$cell.sch 2>/dev/null; then \
+	    echo "$$cell: new since $(REF), no earlier netlist to compare"; continue; fi; \
 	  git show $(REF):xschem/$$cell.sch > build/xschem_ref/sch/$$cell.sch || exit 1; \
 	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem_ref -N $$cell.spice build/xschem_ref/sch/$$cell.sch || exit 1; \
 	  test -s build/xschem_ref/$$cell.spice || exit 1; \
+	  echo $$cell >> build/xschem_ref/cells; \
 	done
-	$(PYTHON) tools/compare_netlists.py build/xschem_ref build/xschem --cells $(CELLS)
+	$(PYTHON) tools/compare_netlists.py build/xschem_ref build/xschem --cells $$(cat build/xschem_ref/cells)
 
 # SCHEMATIC IMAGES
 # xschem draws each sheet on a virtual display, then ImageMagick trims the margin
