@@ -99,7 +99,13 @@ def offset():
     half = waves["vddh"] / 2
     vout = differential_offset(waves["time"], waves["loadp"], waves["outp"], waves["loadn"],
                                waves["outn"], half, 3e-6, 9e-6, MIN_CYCLES)
-    return [("vout_mv", vout * 1e3)]
+
+    # The halves run free at slightly different frequencies under mismatch, so the carriers no
+    # longer cancel across the line
+    differential = waves["loadp"] - waves["loadn"]
+    ripple = peak_over(waves["time"], differential, 3e-6, 9e-6) + \
+        peak_over(waves["time"], -differential, 3e-6, 9e-6)
+    return [("vout_mv", vout * 1e3), ("ripple_mv", ripple * 1e3)]
 
 
 def driver():

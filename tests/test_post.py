@@ -28,7 +28,22 @@ def test_idle_on_an_ngspice_run():
 def test_offset_on_an_ngspice_run():
     result = run_post("offset", CASES / "offset_run")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == [("vout_mv", pytest.approx(15.0, abs=0.05))]
+    assert figures(result.stdout)[0] == ("vout_mv", pytest.approx(15.0, abs=0.05))
+
+
+def test_offset_reads_the_differential_carrier(run_folder):
+    # Both loads carry the same 2 MHz carrier, 0.1 V and -0.05 V peak, so 0.3 V peak to peak
+    # remains across the line
+    time = uneven_grid(0.0, 9e-6, 3e-9, seed=41)
+    carrier = np.sin(2 * np.pi * 2e6 * time)
+    switched = 5.0 * (np.mod(time * 2e6, 1.0) < 0.5)
+    columns = {"time": time, "v(loadp)": 2.51 + 0.1 * carrier, "v(loadn)": 2.5 - 0.05 * carrier,
+               "v(outp)": switched, "v(outn)": switched, "v(vddh)": np.full_like(time, 5.0)}
+    write_raw(run_folder / "offset.raw", columns)
+    result = run_post("offset", run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == [("vout_mv", pytest.approx(10.0, abs=0.05)),
+                                      ("ripple_mv", pytest.approx(300.0, rel=1e-3))]
 
 
 def test_offset_with_the_halves_swapped(run_folder):
@@ -39,7 +54,7 @@ def test_offset_with_the_halves_swapped(run_folder):
     write_raw(run_folder / "offset.raw", swapped)
     result = run_post("offset", run_folder)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == [("vout_mv", pytest.approx(-15.0, abs=0.05))]
+    assert figures(result.stdout)[0] == ("vout_mv", pytest.approx(-15.0, abs=0.05))
 
 
 def test_truncated_run_fails(run_folder):
