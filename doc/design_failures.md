@@ -499,3 +499,43 @@ Redrawing the op-amp and the filter-divider moved every line that the planted fa
 CI run of commit 64b2416 both patches failed to apply and the faults check stopped with an error,
 although every row passed. The patches were remade against the redrawn sheets, with the comment next
 to the pole capacitor changed with its value so the patched copy claims nothing false.
+
+## Comparator chatter in the receive state
+With EN low and RST high the op-amp follows XREF and the keeper holds SW where the loop would put its
+average, so the net current into X is near zero and the reset switch (about 100 ohm) leaves Y within
+a millivolt of XREF. In a 20 us receive-state run at tt the comparator held its state for 4.3 us and
+then chattered at about 100 MHz for the rest of the run, kicking Y and X by up to 4 mV. A transient
+of the EN-low circuit then needs nanosecond steps, and a 1.4 ms precharge run at tt had not finished after 15 minutes.
+The op-amp's reset path now has a 10 kohm resistor and a 2.5 uA sink from NB, gated by RST, so Y rests
+18 to 23 mV above X over the corners and the comparator keeps one state. The op-amp bench reads its
+offset at INM, which the reset loop holds, instead of at OUT.
+
+## Reset offset that rang the first cycle
+The first reset offset was 48 mV (5 uA). On the receive-state burst it raised the load common-mode
+ring after READY from 0.110 to 0.129 V at tt and from 0.144 to 0.165 V at ss_cold, and 100, 150 and
+200 mV raised it further (0.220, 0.280 and 0.347 V at ss_cold), because the integrator must first
+wind the offset off its capacitor through the switched node. The offset is now about 25 mV, which
+reads 0.118 and 0.148 V and still holds the comparator steady.
+
+## Sleep at 4.3 mW
+With the bench current off, the first sleep operating point at tt drew 0.56 mA from VDD and 0.66 mA
+from VDDH. The comparator's second load (diode-connected pfet and nfet pairs across VDD) conducts
+without any tail current and leaves both outputs near 1.7 V, which turns on both inputs of the
+driver's level shifter against its cross-coupled pull-ups. The keeper cell now switches the
+comparator's supply with a header that opens when the bench current stops, and the sleep operating
+point drew 4 uW at tt.
+
+## Sleep crowbar at ff_hot
+The receive and sleep benches then read 0.20 mW in sleep at ff_hot against the 0.1 mW row. The
+open header leaked enough to hold VDDC at 0.71 V, one comparator output sat at that level, and the
+shifter's thick-oxide input device half opened, about 17 uA from VDDH in each half. The header is now
+a high-threshold device and a small nfet holds VDDC at VSS while the header is off, so the
+comparator's outputs rest low. Sleep then read 5.5 uW at ff_hot.
+
+## Burst after a short TX_EN gap
+When EN falls, the inductor's ripple current runs on through a body diode and dumps its energy into
+the load capacitor, which moves the load common mode by up to 0.1 V. The keeper (time constant near
+150 us) takes that back only slowly, so a burst 10 us later starts from the dumped level. At ss_cold
+that case read 0.245 V of ring after READY against the 0.25 V row, with the load 0.08 V above the
+kept level at EN. The sequencer now holds EN low for 16384 cycles (328 us at 50 MHz) after it falls,
+and the same case reads 0.143 V.
