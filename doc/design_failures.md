@@ -501,14 +501,14 @@ although every row passed. The patches were remade against the redrawn sheets, w
 to the pole capacitor changed with its value so the patched copy claims nothing false.
 
 ## Comparator chatter in the receive state
-With EN low and RST high the op-amp follows XREF and the keeper holds SW where the loop would put its
-average, so the net current into X is near zero and the reset switch (about 100 ohm) leaves Y within
-a millivolt of XREF. In a 20 us receive-state run at tt the comparator held its state for 4.3 us and
-then chattered at about 100 MHz for the rest of the run, kicking Y and X by up to 4 mV. A transient
-of the EN-low circuit then needs nanosecond steps, and a 1.4 ms precharge run at tt had not
-finished after 15 minutes. The op-amp's reset path now has a 10 kohm resistor and a 2.5 uA sink from NB, gated by RST, so Y rests
-18 to 23 mV above X over the corners and the comparator keeps one state. The op-amp bench reads its
-offset at INM, which the reset loop holds, instead of at OUT.
+With EN low and RST high the op-amp follows XREF and the keeper holds SW where the loop would put
+its average, so the net current into X is near zero and the reset switch (about 100 ohm) leaves Y
+within a millivolt of XREF. In a 20 us receive-state run at tt the comparator held its state for 4.3
+us and then chattered at about 100 MHz for the rest of the run, kicking Y and X by up to 4 mV. A
+transient of the EN-low circuit then needs nanosecond steps, and a 1.4 ms precharge run at tt had
+not finished after 15 minutes. The op-amp's reset path now has a 10 kohm resistor and a 2.5 uA sink
+from NB, gated by RST, so Y rests 18 to 23 mV above X over the corners and the comparator keeps one
+state. The op-amp bench reads its offset at INM, which the reset loop holds, instead of at OUT.
 
 ## Reset offset that rang the first cycle
 The first reset offset was 48 mV (5 uA). On the receive-state burst it raised the load common-mode
