@@ -202,3 +202,126 @@ files. These findings and their fixes are in the design.
      - The model takes EN and RST continuously, and the logic bench checks that nothing switches
        while EN is low and that RST never rises while EN is high.
      - logic_bench
+
+Third round
+-----------
+
+The signed-off driver was then read in service: as a transmitter that works in bursts, in the
+receive slot and in sleep, across the crossings of the operating ranges, and as drawn. The revised
+plan was worked through again by hand from the kit's model files. Rows that later work adds are named
+as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 33 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Every burst starts with a common-mode ring that no row bounds. The loads swing 3.3 V from
+       VDDH/2 after the first enable, SW reaches 1.9 V below VSS and 2.1 V above VDDH, each inductor
+       carries 70 mA, and READY rises inside the ring.
+     - risks damage and a row
+     - A keeper (gisod_keep) holds each switched node at VDDH/2 through about 21 kohm while EN is low
+       and the bench current flows, and the sequencer's precharge count (50000 cycles) lets it charge
+       the filter after power-up and sleep. The startup bench runs to READY plus 5 us.
+     - own rows startup_ring, startup_excursion, startup_current, precharge and their
+       shifter-worst twins; burst_ring, burst_excursion, burst_current, burst_running
+   * - R21
+     - With EN low the filter discharges towards XREF with a time constant near 1.1 ms, so a burst
+       after a gap of about 1 ms rings again.
+     - risks a row
+     - The keeper holds the filter through every gap. The burst bench starts from the settled
+       receive state and after a 1 ms gap.
+     - burst bench, burst_case 0 and 3
+   * - R22
+     - The dead time follows IREF, which has no tolerance.
+     - risks a row
+     - IREF is 10 uA +/- 20%; the benches take iref.
+     - rows at 8 and 12 uA (later work)
+   * - R23
+     - The integrator's phase margin reads 39.0 degrees at ff, 85 C, 1.98 V with resistors high and
+       capacitors low.
+     - risks a row
+     - Compensation that tracks the second stage, and the crossings in CI.
+     - signoff/crossed.toml integrator_pm (later work); listed open
+   * - R24
+     - The hand-written levels carry wire loads only on OUT and OUTB.
+     - weakens the evidence
+     - Estimated loads on every net between blocks not yet drawn.
+     - stability at every corner and crossing (later work)
+   * - R25
+     - The ratioed circuits were never run at sf or fs.
+     - weakens the evidence
+     - sf_cold and fs_hot in the crossings.
+     - signoff/crossed.toml (later work)
+   * - R26
+     - The comparator pair's input fingers sit at the strip ends, where diffusion-length stress
+       moves an end finger 9 mV from an inner one.
+     - risks a row in silicon
+     - Tail at the strip ends with dummies on the same diffusion, or two rows.
+     - layout review; comp_delay and opamp_offset on the extraction (later work)
+   * - R27
+     - The driver's output stages have no guard rings while SW drives their body diodes every cycle.
+     - risks damage in silicon
+     - Rings and a tap strip; the bridge drawn with double rings.
+     - DRC and layout review (later work)
+   * - R28
+     - GP's charging current runs through single vias and thin metal.
+     - risks damage in silicon
+     - Via arrays and wider straps, sized by hand.
+     - the layout note (later work)
+   * - R29
+     - The XREF divider alone draws 99 to 137 uW from VDDH, above a 0.1 mW sleep row. Without a bench
+       current the comparator's second load still conducts and its outputs rest near mid supply,
+       which turns on both inputs of the driver's level shifter; the first sleep operating point read
+       4.3 mW at tt.
+     - blocks a row
+     - The XREF divider's top leg opens when half A's bench current stops. The keeper cell switches
+       the comparator's supply with a high-threshold header and holds it at VSS while open, and the
+       keeper is off without the bench current.
+     - own rows sleep_power, sleep_gp, sleep_gn at every corner
+   * - R30
+     - Bursts from sleep and after short gaps were never benched.
+     - risks a row
+     - The burst bench starts from sleep through the precharge, after a 10 us TX_EN gap and after a
+       1 ms gap, each from its computed state. The sequencer holds EN low for 16384 cycles after it
+       falls, because the inductor current dumped at the stop moves the loads by up to 0.1 V.
+     - burst bench, burst_case 1 to 3; logic_bench
+   * - R31
+     - A ramp of XREF would leave the op-amp's and comparator's tails without headroom.
+     - risks a row
+     - No ramp of XREF. The keeper holds the switched nodes instead.
+     - burst bench; input_headroom
+   * - R32
+     - A burst run of 40 us or more, a 300 us precharge with the loop switching and package pins on
+       every bench would overrun the CPU budget.
+     - risks CI time
+     - Every EN-low phase (precharge, gaps) is its own transient with a coarse step, and each phase
+       hands its end state to the next through .ic; the switching part runs 15.8 us.
+     - the README's run-time table
+   * - R33
+     - make run fails on a fresh clone because it builds no layout or extraction.
+     - minor
+     - make run and make signoff build what the benches need.
+     - a fresh clone in CI's conditions
+   * - R34
+     - Sizing comments disagree with the circuit.
+     - minor
+     - Comments corrected; the XREF pole note now reads 16 kohm and 1.0 MHz.
+     - reading the schematics (the rest with later work)
+   * - R35
+     - No document gives the pin loading of VCM and the DAC outputs.
+     - minor
+     - The datasheet's pin table gives them over the corners.
+     - the datasheet
+   * - R36
+     - With mismatch the free-running halves differ in frequency and leave a differential carrier at
+       the load, while the idle plot shows none.
+     - weakens the evidence
+     - The offset bench prints the differential carrier (ripple_mv) of every sample, and the
+       datasheet states it from CI's offset runs; locking the halves is later work.
+     - offset bench ripple_mv; the datasheet
