@@ -22,6 +22,7 @@ TONE_HZ = 100e3
 TONE_START = 10e-6  # settling before the five measured periods, as in the tone bench
 TONE_PERIODS = 5
 IDLE_WINDOW = 2e-6  # last part of the idle run, a few carrier periods
+READY_S = 512 / 50e6  # EN high to READY high at the sequencer's 50 MHz clock
 OFFSET_LIMIT_MV = 50.0
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SOURCE_NOTE = "gisod_comp, gisod_drv and gisod_bias extracted, other cells schematic"
@@ -42,9 +43,11 @@ def save(figure, image, footer):
 
 # SIMULATION
 
-def run_bench(bench):
+def run_bench(bench, at=None):
     out = Path("build/signoff") / f"plots_{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(out)]
+    if at:
+        command += ["--at", at]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -57,11 +60,12 @@ def run_bench(bench):
     return ROOT / out
 
 
-def raw_file(run_folder, bench):
-    path = Path(run_folder) / "spec" / bench / "tt" / f"{bench}.raw"
-    if not path.is_file():
-        raise PlotError(f"no raw file at {path}")
-    return path
+def raw_file(run_folder, bench, corner="tt"):
+    matches = sorted((Path(run_folder) / "spec" / bench).glob(f"{corner}/{bench}.raw"))
+    if len(matches) != 1:
+        raise PlotError(f"{len(matches)} raw files of {bench} at {corner} under {run_folder}, "
+                        f"one expected")
+    return matches[0]
 
 
 # IDLE WAVEFORMS
@@ -95,6 +99,44 @@ def plot_idle(run_folder, image):
 
     figure.suptitle("Idle, inputs at VCM, tt", fontsize=10)
     save(figure, image, f"idle bench, {run_folder.name}; {SOURCE_NOTE}")
+    print(f"wrote {image}")
+
+
+# BURST START
+
+def plot_burst(run_folder, image):
+    path = raw_file(run_folder, "burst", "tt_burst_case_0*")
+    waves = load_vectors(path, ["outp", "loadp", "loadn", "vddh", "en"])
+    time = waves["time"]
+    en = waves["en"]
+    rising = np.flatnonzero((en[:-1] < 0.5 * en.max()) & (en[1:] >= 0.5 * en.max()))
+    if rising.size != 1:
+        raise PlotError(f"{path}: EN rises {rising.size} times, one expected")
+    enable = time[rising[0] + 1]
+    shown = time >= enable - 0.5e-6
+    microseconds = (time[shown] - enable) * 1e6
+    common = ((waves["loadp"] + waves["loadn"] - waves["vddh"]) / 2)[shown]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
+    top.plot(microseconds, waves["outp"][shown], linewidth=0.4, label="OUTP (half A)")
+    top.set_ylabel("switched node (V)")
+    top.legend(loc="upper right", fontsize=8)
+    top.grid(alpha=0.3)
+
+    bottom.plot(microseconds, common * 1e3, linewidth=0.8, color="black",
+                label="(LOADP + LOADN)/2 - VDDH/2")
+    for level in (-250, 250):
+        bottom.axhline(level, color="tab:red", linestyle="--", linewidth=1.0)
+    for axes in (top, bottom):
+        axes.axvline(READY_S * 1e6, color="tab:green", linewidth=1.0)
+    bottom.text(READY_S * 1e6 + 0.1, 200, "READY", fontsize=8, color="tab:green")
+    bottom.set_ylabel("load common mode (mV)")
+    bottom.set_xlabel("time from EN rising (us)")
+    bottom.legend(loc="lower right", fontsize=8)
+    bottom.grid(alpha=0.3)
+
+    figure.suptitle("Burst from the receive state, tt (row limit dashed)", fontsize=10)
+    save(figure, image, f"burst bench, burst_case 0, {run_folder.name}; {SOURCE_NOTE}")
     print(f"wrote {image}")
 
 
@@ -209,22 +251,23 @@ def plot_offset(run_folder, image, source):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Datasheet plots from the idle, tone and offset benches.")
+    parser = argparse.ArgumentParser(description="Datasheet plots from the idle, tone, burst and offset benches.")
     parser.add_argument("--offset-run", type=Path,
                         help="run folder of a signoff run that holds the offset samples at every corner")
     parser.add_argument("--offset-source", default="",
                         help="words that name the offset run on the plot, in place of its folder")
     parser.add_argument("--reuse", action="store_true",
-                        help="read build/signoff/plots_idle and plots_tone instead of running them again")
+                        help="read build/signoff/plots_idle, plots_tone and plots_burst instead of running them again")
     arguments = parser.parse_args()
 
     try:
         runs = {}
-        for bench in ("idle", "tone"):
+        for bench, at in (("idle", None), ("tone", None), ("burst", "burst_case=0")):
             folder = ROOT / "build/signoff" / f"plots_{bench}"
-            runs[bench] = folder if arguments.reuse else run_bench(bench)
+            runs[bench] = folder if arguments.reuse else run_bench(bench, at)
         plot_idle(runs["idle"], ROOT / "doc/idle_waveforms.png")
         plot_spectrum(runs["tone"], ROOT / "doc/tone_spectrum.png")
+        plot_burst(runs["burst"], ROOT / "doc/burst_start.png")
 
         # 20 whole-driver runs per corner cost too much here, so the samples come from a given run
         if arguments.offset_run is None:
