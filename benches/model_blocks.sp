@@ -1,4 +1,4 @@
-GISOD model parameters from the blocks: op-amp gain and GBW, filter-divider R and C, bridge on-resistance
+GISOD model parameters from the blocks: op-amp gain and GBW, filter-divider R and C, bridge on-resistance, keeper legs
 .include board.spice
 
 * SUPPLIES AND REFERENCES
@@ -34,6 +34,12 @@ vdx dx 0 0
 vdy dy 0 dc 0 ac 0
 xdiv dsw din dx dy 0 gisod_fbdiv
 
+* KEEPER, EN LOW
+* The bench current on, SW held by a source that the control section moves
+vkeep_en keep_en 0 0
+vkeep_sw keep_sw 0 0
+xkeep keep_en nb keep_sw keep_vddc vdd vddh 0 gisod_keep
+
 * BRIDGE, EACH SIDE ON
 * Gates at the rails as the driver drives them, 20 mA through the switch that is on
 vbh vbh 0 {vddh}
@@ -64,6 +70,26 @@ let ron_high_ohm = (v(vbh) - v(swh))/20m
 let ron_low_ohm = v(swl)/20m
 let y_off_mv = 1000*(v(y) - v(xref))
 print rf_ohm rin_ohm pole_share ron_high_ohm ron_low_ohm y_off_mv
+
+* BENCH CURRENT INPUT
+let iref_v = v(iref)
+print iref_v
+
+* KEEPER LEGS
+* SW at a quarter and at three quarters of VDDH; the two currents give the Thevenin source.
+* Each op starts a new plot, so every figure is printed in the plot that holds it.
+let keep_vddh = v(vddh)
+let keep_v1 = 0.25*v(vddh)
+print keep_vddh keep_v1
+alter vkeep_sw dc = keep_v1
+op
+let keep_i1 = i(vkeep_sw)
+let keep_v2 = 0.75*v(vddh)
+print keep_i1 keep_v2
+alter vkeep_sw dc = keep_v2
+op
+let keep_i2 = i(vkeep_sw)
+print keep_i2
 
 * OP-AMP GAIN
 alter @vinj[acmag] = 1

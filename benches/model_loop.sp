@@ -21,12 +21,15 @@ ven en_source 0 pwl(0 0 100n 0 101n {vdd})
 ren en_source en 1k
 
 * DRIVER
-* The reference divider runs while a bench current flows, so one bias cell feeds its IREF tap
+* The reference divider runs while a bench current flows, so one bias cell feeds its IREF tap.
+* Each half takes its own bench current.
 iiref vdd iref 10u
 xbias iref nb nc vdd 0 gisod_bias
 xxref vddh vcm xref 0 vdd iref gisod_xref
-na vdd vddh 0 inn xref en rst outp gisod_half_model
-nb vdd vddh 0 inp xref en rst outn gisod_half_model
+iirefa vdd irefa 10u
+iirefb vdd irefb 10u
+na vdd vddh 0 inn xref irefa en rst outp gisod_half_model
+nb vdd vddh 0 inp xref irefb en rst outn gisod_half_model
 
 * LINE
 xlcp outp loadp 0 gisod_lc

@@ -187,6 +187,39 @@ def loop_delay(waves):
     return result
 
 
+# KEEPER
+
+@dataclass(frozen=True)
+class Keeper:
+    """The keeper's two legs in ohm: SW to VDDH and SW to VSS."""
+
+    top: float
+    bottom: float
+
+    @property
+    def resistance(self):
+        return self.top * self.bottom / (self.top + self.bottom)
+
+    def level(self, vddh):
+        """Where the keeper alone holds SW."""
+        return vddh * self.bottom / (self.top + self.bottom)
+
+
+def keeper_legs(v1, i1, v2, i2, vddh):
+    """The legs of the keeper's Thevenin source from its current out of SW at two voltages."""
+    if not v2 > v1:
+        raise MeasurementError(f"the keeper is read at {v1:.6g} and {v2:.6g} V, not two rising "
+                               f"voltages")
+    if not i1 > i2:
+        raise MeasurementError(f"the keeper's current out of SW, {i1:.6g} A at {v1:.6g} V and "
+                               f"{i2:.6g} A at {v2:.6g} V, does not fall as SW rises")
+    resistance = (v2 - v1) / (i1 - i2)
+    level = v1 + i1 * resistance
+    if not 0 < level < vddh:
+        raise MeasurementError(f"the keeper holds SW at {level:.6g} V, outside 0 to {vddh:.6g} V")
+    return Keeper(top=resistance * vddh / level, bottom=resistance * vddh / (vddh - level))
+
+
 # AGREEMENT
 
 def frequency_error_pct(model, transistors):

@@ -10,8 +10,9 @@ from conftest import ROOT, driver_cycle, driver_waves
 from gisod_measure.describing import (first_order_loop, hd3_dbc, lc_transfer,
                                       limit_cycle_frequency, prediction)
 from gisod_measure.measure import MeasurementError
-from gisod_measure.model import (Divider, carrier_gbw, divider_elements, frequency_error_pct,
-                                 integrator_path, loop_delay, path_lag, printed)
+from gisod_measure.model import (Divider, Keeper, carrier_gbw, divider_elements,
+                                 frequency_error_pct, integrator_path, keeper_legs, loop_delay,
+                                 path_lag, printed)
 
 DIVIDER = Divider(rf1=80e3, rf2=66e3, rin=29e3, cpole=10.5e-12, cint=2.47e-12)
 
@@ -140,6 +141,40 @@ def test_loop_delay_fails_without_a_path():
     waves["sw_h"] = np.zeros_like(waves["sw_h"])
     with pytest.raises(MeasurementError):
         loop_delay(waves)
+
+
+# KEEPER
+
+def keeper_current(keeper, sw, vddh=5.0):
+    """Current out of SW of two legs, one to VDDH and one to VSS."""
+    return (vddh - sw) / keeper.top - sw / keeper.bottom
+
+
+@pytest.mark.parametrize("top, bottom", [(39.0e3, 44.9e3), (44.9e3, 39.0e3)])
+def test_keeper_legs_in_both_orders(top, bottom):
+    planted = Keeper(top=top, bottom=bottom)
+    found = keeper_legs(1.25, keeper_current(planted, 1.25), 3.75, keeper_current(planted, 3.75),
+                        5.0)
+    assert found.top == pytest.approx(top)
+    assert found.bottom == pytest.approx(bottom)
+
+
+def test_keeper_source_of_the_tt_legs():
+    keeper = Keeper(top=39.0e3, bottom=44.9e3)
+    assert keeper.resistance == pytest.approx(20.87e3, rel=1e-3)
+    assert keeper.level(5.0) == pytest.approx(2.676, abs=1e-3)
+
+
+@pytest.mark.parametrize("v1, i1, v2, i2", [
+    (3.75, -50e-6, 1.25, 60e-6),   # voltages swapped
+    (1.25, -50e-6, 3.75, 60e-6),   # current rising with SW
+    (1.25, 10e-6, 3.75, 9.99e-6),  # a source far above VDDH
+    (1.25, -10e-6, 3.75, -20e-6),  # and below VSS
+    (1.25, 60e-6, 1.25, -50e-6),   # one voltage twice
+])
+def test_keeper_legs_fail_on_impossible_readings(v1, i1, v2, i2):
+    with pytest.raises(MeasurementError):
+        keeper_legs(v1, i1, v2, i2, 5.0)
 
 
 # AGREEMENT

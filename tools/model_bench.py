@@ -15,7 +15,7 @@ from gisod_measure.describing import (first_order_loop, limit_cycle_frequency,  
                                       prediction)
 from gisod_measure.measure import MeasurementError, frequency  # noqa: E402
 from gisod_measure.model import (carrier_gbw, divider_elements, frequency_error_pct,  # noqa: E402
-                                 loop_delay, path_lag, printed)
+                                 keeper_legs, loop_delay, path_lag, printed)
 from gisod_measure.raw import RawFileError, load_vectors  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -85,7 +85,8 @@ def characterise_blocks(work, header, netlist):
     values = printed(text, ["rf_ohm", "rin_ohm", "pole_share", "ron_high_ohm", "ron_low_ohm",
                             "dc_gain_db", "aol_re_2meg", "aol_im_2meg", "loop_unity_hz", "loop_phase_deg",
                             "tloop_re_2meg", "tloop_im_2meg", "ysw_re", "ysw_im", "yint_re",
-                            "yint_im"]
+                            "yint_im", "iref_v", "keep_v1", "keep_v2", "keep_vddh", "keep_i1",
+                            "keep_i2"]
                      + [f"path_{part}[{index}]" for index in range(len(PATH_HZ))
                         for part in ("re", "im")])
     divider = divider_elements(values["rf_ohm"], values["rin_ohm"], values["pole_share"],
@@ -97,10 +98,12 @@ def characterise_blocks(work, header, netlist):
     path = [complex(values[f"path_re[{index}]"], values[f"path_im[{index}]"])
             for index in range(len(PATH_HZ))]
     values["path_lag"] = path_lag(PATH_HZ, path, divider, values["dc_gain_db"], gbw, DAC_OHM)
-    for name in ("ron_high_ohm", "ron_low_ohm", "dc_gain_db"):
+    keeper = keeper_legs(values["keep_v1"], values["keep_i1"], values["keep_v2"],
+                         values["keep_i2"], values["keep_vddh"])
+    for name in ("ron_high_ohm", "ron_low_ohm", "dc_gain_db", "iref_v"):
         if not values[name] > 0:
             raise BenchError(f"{name} reads {values[name]:.6g}")
-    return divider, gbw, values
+    return divider, gbw, keeper, values
 
 
 def characterise_delay(work, header, netlist):
@@ -118,10 +121,11 @@ def idle_frequencies(raw, nodes, vddh):
             for node in nodes]
 
 
-def model_parameters(divider, gbw, gain_db, delay, ron_high, ron_low):
+def model_parameters(divider, gbw, gain_db, delay, ron_high, ron_low, keeper, iref_v):
     return {"rf1": divider.rf1, "rf2": divider.rf2, "rin": divider.rin, "cpole": divider.cpole,
             "cint": divider.cint, "gain_db": gain_db, "gbw": gbw, "delay": delay,
-            "ron_high": ron_high, "ron_low": ron_low}
+            "ron_high": ron_high, "ron_low": ron_low, "keep_top": keeper.top,
+            "keep_bottom": keeper.bottom, "iref_v": iref_v}
 
 
 def model_card(parameters):
@@ -162,7 +166,7 @@ def main():
                 raise BenchError(f"{path} does not exist")
 
         # BLOCKS
-        divider, gbw, blocks = characterise_blocks(work, header, netlist)
+        divider, gbw, keeper, blocks = characterise_blocks(work, header, netlist)
         delay = characterise_delay(work, header, netlist)
 
         # EFFECTIVE DELAY
@@ -177,7 +181,8 @@ def main():
 
         # MODEL
         parameters = model_parameters(divider, gbw, blocks["dc_gain_db"], effective,
-                                      blocks["ron_high_ohm"], blocks["ron_low_ohm"])
+                                      blocks["ron_high_ohm"], blocks["ron_low_ohm"], keeper,
+                                      blocks["iref_v"])
         card = model_card(parameters)
         (work / "model_card.spice").write_text(card + "\n")
         (work / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
@@ -207,6 +212,9 @@ def main():
                ("cpole_pf", divider.cpole * 1e12), ("cint_pf", divider.cint * 1e12),
                ("tau_g_ns", divider.tau_g * 1e9),
                ("ron_high_ohm", blocks["ron_high_ohm"]), ("ron_low_ohm", blocks["ron_low_ohm"]),
+               ("keep_top_kohm", keeper.top / 1e3), ("keep_bottom_kohm", keeper.bottom / 1e3),
+               ("keep_level_v", keeper.level(blocks["keep_vddh"])),
+               ("iref_v", blocks["iref_v"]),
                ("delay_ns", delay.soft_rise * 1e9), ("delay_ns", delay.soft_fall * 1e9),
                ("hard_delay_ns", delay.hard_rise * 1e9), ("hard_delay_ns", delay.hard_fall * 1e9),
                ("path_lag_ns", lag * 1e9), ("model_delay_ns", effective * 1e9),
