@@ -50,10 +50,10 @@ The settling count covers the loop's own start-up, from EN to a steady carrier. 
 
 | model card | first SW edge after EN | periods within 2% after EN | idle period | load common mode at EN | at the end | largest ring about the end level |
 |---|---|---|---|---|---|---|
-| typical | under 10 ns | 1.82 us | 467.3 ns | −5.6 mV | −23.9 mV | −18.0 mV |
-| slow | under 10 ns | 2.15 us | 542.3 ns | −8.0 mV | −19.7 mV | −17.3 mV |
+| typical | 0.00 us | 1.82 us | 467.3 ns | −5.6 mV | −23.9 mV | −18.0 mV |
+| slow | 0.00 us | 2.15 us | 542.3 ns | −8.0 mV | −19.7 mV | −17.3 mV |
 
-The common mode is averaged over four carrier periods, which takes out the ripple that both halves put on the loads in phase. The loop itself sets the load common mode a little below VDDH/2, because its gain is aimed at 4.98 rather than 5 (GISOD architecture, Gain budget), so the step at EN is the difference between the keeper's level and the loop's. 512 cycles at 50 MHz give 10.24 us, 4.8 times the slow card's start-up, and also span the differential settling of the 300 kHz output filter. These figures come from the model, not from transistors.
+The common mode is averaged over four carrier periods, which takes out the ripple that both halves put on the loads in phase. The first edge comes at once, because the op-amp leaves RST 25 mV above X and so above XREF. The loop itself sets the load common mode a little below VDDH/2, because the model's Rf over Rin plus the DAC's 1 kohm is 4.91 rather than 5 (the typical card), so the step at EN is the difference between the keeper's level and the loop's. 512 cycles at 50 MHz give 10.24 us, 4.8 times the slow card's start-up, and also span the differential settling of the 300 kHz output filter. These figures come from the model, not from transistors.
 
 ## Bench
 
@@ -102,7 +102,7 @@ Each figure below was made on this machine by the command named beside it.
 | logic.failures | 0 | model | `signoff sim signoff/gisod.toml logic --corner tt` |
 | logic.reset_unknowns | 0 (1144829 cycles over 30 releases, 4 resets in a burst and 2 in sleep) | RTL | same run |
 | load nodes from VDDH/2 when EN rises | −3.4 to −12.1 mV at 50 MHz (worst after the 10 us gap), −3.7 mV at 10 MHz | model | same run |
-| largest load common-mode excursion after EN falls, outside sleep | 102 mV | model | same run |
+| largest load common-mode excursion in the 20 us after EN falls | 102 mV | model | same run |
 | EN rise after BIAS_EN, after its own fall (least) | 50004 and 16388 cycles | model | same run |
 | flow.setup_slack_ns | 9.82 (slow corner) | routed layout | `make flow`, then `signoff sim signoff/gisod.toml flow --corner tt` |
 | flow.hold_slack_ns | 0.200 (fast corner) | routed layout | same run |
@@ -121,7 +121,7 @@ The model bench (`signoff sim signoff/gisod.toml model --corner C`) characterise
 | ss_cold | 43.46 kohm | 50.57 kohm | 2.420 V | 0.718 V | 1.750 MHz | 1.734 MHz | 0.93% |
 | ff_hot | 35.33 kohm | 41.08 kohm | 2.957 V | 0.623 V | 2.660 MHz | 2.666 MHz | 0.22% |
 
-The keeper alone sits above VDDH/2, and Rf's pull towards XREF brings SW to VDDH/2 (2.497 V at tt from these legs). The transistor figures come from the schematic with the extracted core.
+The keeper alone sits above VDDH/2, and Rf's pull towards XREF brings SW to VDDH/2 (2.497 V at tt, worked by hand from these legs, Rf and XREF). The transistor figures come from the schematic with the extracted core.
 
 ![Sequencer around the model at 50 MHz](sequencer_burst.png)
 
@@ -135,7 +135,7 @@ The plot is the whole 50 MHz bench run on the model (`python3 tools/plot_logic.p
 | 50 MHz cosimulation, 10.1 ms, its deck from that run by hand | 21 s | 21 s |
 | 10 MHz cosimulation, 15.2 ms, likewise | 23 s | 23 s |
 | reset test alone in Icarus | 7 s | 7 s |
-| make flow (synthesis to KLayout DRC, one thread) | 152 s | 151 s |
+| make flow (synthesis to KLayout DRC, one thread), two runs | 129 to 152 s | 129 to 151 s |
 | make logic-settling | 3 s | 3 s |
 | model bench, one corner | 77 to 81 s | 77 to 80 s |
 
