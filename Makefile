@@ -112,9 +112,9 @@ logic:
 logic-settling: model
 	$(PYTHON) tools/logic_settling.py
 
-# The transmit burst of the 50 MHz run, from 4 us to 34 us
+# The whole 50 MHz run, from the first precharge to the last burst (10.13 ms)
 logic-png: logic
-	$(PYTHON) tools/plot_logic.py build/logic/run/logic_50mhz.raw doc/sequencer_burst.png 4 34
+	$(PYTHON) tools/plot_logic.py build/logic/run/logic_50mhz.raw doc/sequencer_burst.png 0 10130
 
 # The stock OpenROAD flow on gisod_seq; its own lvs target fails as installed and is not made
 FLOW_REPORT := build/flow/reports/sky130hd/gisod_seq/base/6_drc.lyrdb
