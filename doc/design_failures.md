@@ -539,3 +539,32 @@ the load capacitor, which moves the load common mode by up to 0.1 V. The keeper 
 that case read 0.245 V of ring after READY against the 0.25 V row, with the load 0.08 V above the
 kept level at EN. The sequencer now holds EN low for 16384 cycles (328 us at 50 MHz) after it falls,
 and the same case reads 0.143 V.
+
+## Time reversal in the cosimulation
+With the millisecond counts the sequencer bench ran long idle phases, and d_cosim reported time
+reversals: ngspice cut a step back to an output edge that Icarus had produced inside it, and when it
+then rejected the shorter step, Icarus was already ahead. Each output is now handed on 60 ns after
+its clock edge, longer than the longest step of 50 ns, the checker reads the inputs 60 ns earlier, and
+any reversal or other warning in the log fails the bench.
+
+## Analog clock too slow for millisecond counts
+A clock source in ngspice cost about 20 time steps a cycle, 68 s for one millisecond of idle at
+50 MHz. The clock now runs inside the Icarus wrapper, and the idle phases take 50 ns steps.
+
+## Settling deck with garbage values
+With `.options interp` and a late start of the saved window after 50 ns steps, the settling deck wrote
+values of hundreds of volts. It now keeps ngspice's own time points.
+
+## A first SW edge ahead of EN
+The checker flagged "switched while EN low" on good bursts, because the first SW edge can lead EN's
+mid-point crossing by a few nanoseconds through the 1 kohm and the gate capacitance. Each EN-low
+stretch now ends 5 ns early for that check.
+
+## Keeper readings lost in the model bench
+Each `op` in ngspice opens a new plot, so values kept with `let` after one operating point were gone
+after the next, and the model bench stopped on "no such vector". Each value is now printed in the plot
+that holds it.
+
+## Common-mode beat in the settling figure
+A 1 us average of the load common mode is not a whole number of carrier periods, so the settling
+figure beat with the carrier. It is now averaged over four measured periods.
