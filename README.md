@@ -20,6 +20,20 @@ and the input moves the duty cycle. The LC filter on the board removes the carri
 
 Half A inverts INN onto OUTP and half B inverts INP onto OUTN, so V(LOADP) - V(LOADN) = 5 (INP - INN).
 
+The driver works in bursts. Between bursts EN is low, both switches are off, and a keeper in each
+half holds its switched node at VDDH/2, so the next burst starts from a centred filter without a
+common-mode ring. With the bench currents off (sleep) the keepers, the comparators and the XREF
+divider are off and the driver draws microwatts. The sequencer gisod_seq (SystemVerilog) orders the
+bench currents, the integrator reset, EN and READY, and waits for the keeper after power-up, after
+sleep and after each burst.
+
+| mode | EN | RST | bench currents | state |
+|---|---|---|---|---|
+| transmit | high | low | on | both loops switching |
+| receive | low | high | on | switches off, analog blocks biased, each switched node kept at VDDH/2 through about 21 kohm |
+| sleep | low | high | off | switches off from VDDH alone, keepers, comparators and XREF divider off |
+| burst start | rising | falling | on | the loop starts from the kept level; READY 512 cycles after EN |
+
 ## Results
 
 Every figure below comes from one whole run of .ci/run on a clean clone of commit 7baa1fd, in which
@@ -116,6 +130,7 @@ recorded attempts in the design notes, and the note Crossed corners in doc/ has 
 |---|---|---|
 | tests/faults/opamp_narrow_input.patch: op-amp input M2 at 40 um against 48 um for M1 | gisod.toml | opamp_offset |
 | tests/faults/fbdiv_pole_cap_half.patch: the filter-divider's pole capacitor at half its area | gisod.toml | idle_freq |
+| tests/faults/keep_legs_swapped.patch: the keeper's two legs drawn the wrong way round, so it rests SW near 2.16 V at tt | gisod.toml | burst_ring |
 | tests/faults/seq_ready_with_en.patch: READY raised with EN instead of after the settling count | gisod.toml | logic_bench |
 | tests/faults/comp_cross_load_one_branch.patch: a cross-coupled load of the drawn comparator wired as a second diode | core.toml | LVS |
 
@@ -153,25 +168,35 @@ The offset row is still the largest term.
 
 ## Testbenches
 
-The whole-driver benches include benches/harness.spice, which holds the supplies, the DAC (an EMF
-behind 1 kohm per side), 10 uA into each IREF, RST and EN with 1 ns edges behind 1 kohm, gisod_top,
-and the board's output filter (37.5 uH with 0.79 ohm, 7.5 nF to ground, per side) into 100 ohm.
+The whole-driver benches include benches/fixture.spice, which holds the supplies, the DAC (an EMF
+behind 1 kohm per side), gisod_top and the board's output filter (37.5 uH with 0.79 ohm, 7.5 nF to
+ground, per side). benches/harness.spice adds 10 uA into each IREF, RST and EN with 1 ns edges behind
+1 kohm, and the 100 ohm line. The burst, receive and sleep benches add their own bench currents,
+controls and line.
+
+A phase with EN low does not switch, so the startup and burst benches run it as its own transient
+with a step of up to 100 ns, and the next phase starts from its end state (.ic on the loads and the
+switched nodes; the burst bench refuses a hand-off while more than 0.1 mA flows in an inductor). The
+switching phases keep the 1 ns step.
 
 | bench | circuit and stimulus | figures |
 |---|---|---|
 | idle | whole driver, inputs at the common mode, filter preset with .ic, 20 us | freq_mhz (each half), power_mw |
 | tone | whole driver, 100 kHz at 0.6 V peak differential, 10 us settling and five periods | vload_pk_v, gain, hd3_dbc, efficiency_pct |
-| offset | whole driver, inputs at the common mode, one mismatch sample, 9 us (3 us settling, 6 us average) | vout_mv |
-| startup | whole driver from 0 V, VDDH first and then VDD first, no .ic | running (each order), il_peak_ma, cm_ring_v, and with VDD absent gp_below_vddh_v, gn_high_v, il_off_peak_ma |
+| offset | whole driver, inputs at the common mode, one mismatch sample, 9 us (3 us settling, 6 us average) | vout_mv, ripple_mv (differential carrier at the load, peak to peak) |
+| startup | whole driver from 0 V, VDDH first and then VDD first, EN low through the precharge count (1.0 ms), then the first burst to READY plus 5 us | running, il_peak_ma, cm_ring_v (after READY), load_excursion_v (from EN), precharge_error_v (each order), and with VDD absent gp_below_vddh_v, gn_high_v, il_off_peak_ma |
+| burst | whole driver, a burst to READY plus 5 us from the receive state's operating point (burst_case 0), from sleep through the precharge (1), after a 10 us TX_EN gap, that is the holdoff of 328 us (2), and after a 1 ms gap (3) | running, il_peak_ma, cm_ring_v, load_excursion_v, step_v (the load common mode's distance from VDDH/2 at EN) |
+| receive | whole driver in the receive state from its operating point, a remote 100 kHz EMF of 3 V peak in series with the line, 30 us | rx_power_mw, rx_pin_current_ua, rx_load_excursion_v |
+| sleep | whole driver with the bench currents off, from its operating point, 20 us | sleep_power_mw, gp_below_vddh_v, gn_high_v |
 | driver | bias, comparator, driver and bridge, ramp through XREF, filter and 50 ohm | nonoverlap_ns (each edge), delay_ns, skew_ns |
 | driver_core | bias and driver alone, complementary 1.8 V inputs, the bridge switches as the kit's devices | nonoverlap_ns (each edge) |
 | comparator | bias and comparator loaded by the driver, slow ramp both ways, DC sweeps | delay_ns, hysteresis_mv, swing_margin_mv |
 | stability | op-amp in its filter-divider network, comparator on Y, Middlebrook injection at Y | pm_deg, gbw_mhz |
 | headroom | integrator and comparator at the operating point, transient, device listing | sat_margin_mv |
-| opamp | op-amp closed as a follower by RST, INP at XREF, DC, one mismatch sample | offset_mv |
+| opamp | op-amp closed as a follower by RST, INP at XREF, DC, one mismatch sample, offset read at INM | offset_mv |
 | divider | filter-divider alone, DC, one mismatch sample | ratio_err_pct |
-| model | command bench (tools/model_bench.py): op-amp gain and GBW in its network, filter-divider resistances and capacitors, bridge on-resistance, soft and hard loop delay from the driver path, SW-to-Y lag of the real network, then two Verilog-A halves with the bench filter and an 8 us transistor idle run | freq_mhz, freq_error_pct, each block's parameter, df_freq_mhz, df_hd3_dbc |
-| logic | command bench (tools/logic_bench.py): gisod_seq in Icarus through ngspice's d_cosim around two Verilog-A halves with the bench filter and line, at 50 and 10 MHz, and the Icarus reset test | failures, reset_unknowns |
+| model | command bench (tools/model_bench.py): op-amp gain and GBW in its network, filter-divider resistances and capacitors, bridge on-resistance, the keeper's two legs, soft and hard loop delay from the driver path, SW-to-Y lag of the real network, then two Verilog-A halves with the bench filter and an 8 us transistor idle run | freq_mhz, freq_error_pct, each block's parameter, df_freq_mhz, df_hd3_dbc |
+| logic | command bench (tools/logic_bench.py): gisod_seq in Icarus through ngspice's d_cosim around two Verilog-A halves with the bench filter and line, BIAS_EN switching their bench currents, at 50 and 10 MHz, with power-on, precharge, holdoff, sleep and wake cases, and the Icarus reset test | failures, reset_unknowns |
 | flow | command bench: reads the reports of the stock OpenROAD flow that `make flow` runs on gisod_seq | setup_slack_ns, hold_slack_ns, violations |
 
 The stability and headroom benches test the integrator without the switching path, so a bench servo
@@ -212,32 +237,37 @@ its layout, so the extraction keeps their names.
 
 ## Set-up
 
+On a fresh clone, these two commands build what they need and run:
+
+```
+make run            # the tone bench at the typical corner, with the netlists and extractions it needs
+make test           # installs the Python packages and runs the measurement tests
+```
+
 The project needs ngspice, xschem, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with numpy
 and scipy (matplotlib for the plots, Xvfb for the schematic images), and `signoff`, the project's
-sign-off tool. Only a run whose last line reads
-SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list of open items
-in signoff/pending.
+sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF
+OPEN has every failure on the list of open items in signoff/pending.
 
 ```
 make                # netlists every xschem leaf cell into build/xschem
 make layout         # builds the drawn cells into build/layout with Magic
 make extract        # extracts them with their fingers merged, into build/extracted_merged
-make test           # installs the Python packages and runs the measurement tests
 make layout-png     # redraws the layout plots in doc/
 make offset-record  # 200 mismatch samples of the op-amp and divider benches, into doc/offset_record.md
 make model          # compiles the Verilog-A model of one half with OpenVAF into build/model
 make flow           # runs the stock OpenROAD flow on gisod_seq (sky130hd, 50 MHz) into build/flow
 make hd3-sweep      # the model's HD3 from 35 to 150 kHz at three corners, into doc/hd3_sweep.md and .png
 make logic-settling # the model's start-up from the first enable, which the READY count covers
-make plots          # datasheet plots of the idle, tone and offset benches (OFFSET_RUN=run folder)
-make schematic-png  # images of the seven schematics into doc/schematics (xschem under Xvfb)
+make plots          # datasheet plots of the idle, tone, burst and offset benches (OFFSET_RUN=run folder)
+make schematic-png  # images of the eight schematics into doc/schematics (xschem under Xvfb)
 make netlist-compare # each schematic's netlist against the branch point's, device by device
 ```
 
-`make run` simulates the tone bench at the typical corner and prints its figures.
 `signoff run signoff/core.toml` signs off the drawn core and `signoff run signoff/gisod.toml` every
-row of the specification at every corner. CI (.ci/run) runs both.
+row of the specification at every corner (`make signoff` builds what it needs first). CI (.ci/run)
+runs both.
 
 ## Ports
 
@@ -245,29 +275,33 @@ row of the specification at every corner. CI (.ci/run) runs both.
 |---|---|
 | gisod_top | VDD VDDH VSS INP INN VCM IREFA IREFB EN RST OUTP OUTN |
 | gisod_half | VDD VDDH VSS IN XREF IREF EN RST SW |
-| gisod_xref | VDDH VCM XREF VSS |
+| gisod_xref | VDDH VCM XREF VSS VDD IREF |
 | gisod_bias | IREF NB NC VDD VSS |
 | gisod_opamp | INP INM OUT RST NB NC VDD VSS |
 | gisod_comp | INP INM OUT OUTB NB NC VDD VSS |
 | gisod_drv | IN INB EN GP GN VDD VDDH VSS NB |
 | gisod_bridge | GP GN SW VDDH VSS |
 | gisod_fbdiv | SW IN X Y VSS |
-| gisod_seq (SystemVerilog) | CLK RST_N TX_EN EN RST READY |
+| gisod_keep | EN NB SW VDDC VDD VDDH VSS |
+| gisod_seq (SystemVerilog) | CLK RST_N TX_EN SLEEP EN RST READY BIAS_EN |
 
 The driver takes NB from the bias of its half, because its dead time is a mirror of the bench current
-charging a MIM capacitor in the VDDH domain.
+charging a MIM capacitor in the VDDH domain. The keeper cell takes NB too, and runs only while a
+bench current flows; VDDC is the comparator's supply, which it switches off without one. The XREF
+divider's IREF is half A's bench-current input, so the divider is off in sleep. BIAS_EN switches the
+microcontroller's bench currents.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: gisod_xref, gisod_bias, gisod_opamp, gisod_comp, gisod_drv, gisod_bridge, gisod_fbdiv |
+| xschem/ | leaf cells: gisod_xref, gisod_bias, gisod_opamp, gisod_comp, gisod_drv, gisod_bridge, gisod_fbdiv, gisod_keep |
 | model/ | the Verilog-A model of one half |
 | rtl/ | the sequencer gisod_seq |
 | flow/ | the OpenROAD flow's configuration, constraints and script |
 | spice/ | the levels above, gisod_half and gisod_top |
 | layout/ | Magic scripts of the drawn cells and the layout plot command |
-| benches/ | ngspice testbenches, the board models (DAC, output filter) and the whole-driver fixture |
+| benches/ | ngspice testbenches, the board models (DAC, output filter), the whole-driver fixture and its standard harness |
 | gisod_measure/ | raw-file and device-listing readers and the measurements that the benches' post scripts run |
 | tools/ | the model and logic command benches, generators of the offset record, HD3 sweep and plots, the finger merge, the netlist comparison, the run-time table and the crossed-corner configuration |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
