@@ -36,65 +36,82 @@ sleep and after each burst.
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit 7baa1fd, in which
+Every figure below comes from one whole run of .ci/run on a clean clone of commit 17d2c73, in which
 both configurations end SIGNOFF PASS. In that run the comparator, the driver and the bias are
 simulated from their extracted layouts (capacitance only, parallel fingers merged, see Layout), and
-the op-amp, bridge, XREF divider and filter-divider from their schematics, with junction areas. The
-corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C, resistors and capacitors
-high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a figure is printed for each half or each edge,
-the worst is shown. doc/datasheet.md has the full characteristics, the describing-function analysis
-beside the model and the transistors, and the application notes.
+the op-amp, bridge, XREF divider, filter-divider and keeper from their schematics, with junction
+areas. The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a figure is printed for each half, each
+edge or each case, the worst is shown. doc/datasheet.md has the full characteristics, the modes, the
+describing-function analysis beside the model and the transistors, and the application notes.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.034 | 2.944 | met |
+| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.035 | 2.944 | met |
 | closed-loop gain (V/V) | 4.85 to 5.15 | 4.974 | 5.058 | 4.907 | met |
-| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.1 | -49.7 | -59.8 | met |
-| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.164 | 1.734 | 2.672 to 2.676 | met |
-| efficiency at full power (%) | at least 70 at tt | 85.7 | | | met |
-| idle power (mW) | at most 15 at tt | 3.40 | | | met |
+| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.1 | -49.9 | -59.9 | met |
+| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.160 | 1.730 | 2.666 to 2.669 | met |
+| efficiency at full power (%) | at least 70 at tt | 85.8 | | | met |
+| idle power (mW) | at most 15 at tt | 3.36 | | | met |
 | non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.57 to 3.68 | met |
 | driver skew (ns, stretch), extracted core | under 0.5 | 0.105 | 0.109 | 0.121 | met |
-| integrator phase margin (deg) | at least 45 | 61.6 | 60.3 | 54.6 | met |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -22.5 | -23.0 | -24.5 | met |
+| integrator phase margin (deg) | at least 45 | 61.3 | 60.0 | 54.3 | met |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | 26.8 | 24.1 | -29.4 | met |
 | start-up in both orders (flag) | 1 | 1 | 1 | 1 | met |
-| model idle frequency against the transistors (%), model | at most 10 | 0.91 | 1.07 | 0.39 | met |
+| model idle frequency against the transistors (%), model | at most 10 | 0.94 | 1.00 | 0.59 | met |
 
 | row | limit | figure | status |
 |---|---|---|---|
 | sequencer bench around the model, failed checks | 0 | 0 | met |
 | sequencer outputs unknown after reset in Icarus | 0 | 0 | met |
-| routed sequencer, worst setup slack, slow corner (ns) | at least 0 | 11.62 | met |
-| routed sequencer, worst hold slack, fast corner (ns) | at least 0 | 0.206 | met |
+| routed sequencer, worst setup slack, slow corner (ns) | at least 0 | 9.82 | met |
+| routed sequencer, worst hold slack, fast corner (ns) | at least 0 | 0.200 | met |
 | routing and design-rule violations of the flow | 0 | 0 | met |
 
-The offset samples have a sigma of 7.0 to 7.5 mV and a mean of -1.6 to -1.9 mV. The signoff table
-marks the whole-driver rows "met on the schematic", because the blocks that stay schematic (above)
-are in every whole-driver run. The model reads 2.142, 1.752 and 2.660 MHz against 2.162, 1.733 and
-2.670 MHz from the model bench's 8 us transistor run. The sequencer waits 512 cycles after EN before
-READY, and its routed layout has 159 cells on sky130hd (doc/sequencer.md).
+The offset samples have a sigma of 8.0 to 9.7 mV and a mean of -0.2 to 0.2 mV. The keeper, the
+op-amp's reset path and the XREF divider's switch put new devices into the netlists, so these are
+different mismatch draws from those of the run before (sigma 7.0 to 7.5 mV). The signoff table marks
+the whole-driver rows "met on the schematic", because the blocks that stay schematic (above) are in
+every whole-driver run. The model reads 2.141, 1.750 and 2.660 MHz against 2.161, 1.733 and 2.676 MHz
+from the model bench's 8 us transistor run. The sequencer waits 512 cycles after EN before READY, and
+its routed layout has 227 cells on sky130hd (doc/sequencer.md).
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 3.08 | ff_hot |
+| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 2.63 | ff_hot |
 | filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | ss_cold |
-| op-amp unity loop-gain frequency (MHz) | at least 60 | 86.1 | tt |
+| op-amp unity loop-gain frequency (MHz) | at least 60 | 85.7 | tt |
 | comparator hysteresis (mV) | at most 1 | 0.002 | ff_hot |
 | comparator swing margin at the replica inverters (mV) | at least 100 | 249 | ss_cold |
-| input-stage saturation margin, ss, -40 C, 1.62 V, VDDH 5.5 V (mV) | at least 50 | 77.5 | |
+| input-stage saturation margin, ss, -40 C, 1.62 V, VDDH 5.5 V (mV) | at least 50 | 77.8 | |
 | GP below VDDH with VDD absent (V) | at most 0.3 | 6e-5 | ff_hot |
-| GN with VDD absent (V) | at most 0.3 | 2e-5 | ff_hot |
-| inductor current with VDD absent (mA) | at most 1 | 0.0016 | ff_hot |
+| GN with VDD absent (V) | at most 0.3 | 5e-5 | ss_cold |
+| inductor current with VDD absent (mA) | at most 1 | 0.0017 | ff_hot |
 | non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 4.55 to 4.70 | |
-| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.743 | |
+| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.740 | |
 | start-up at that supply pair (flag) | 1 | 1 | |
 | non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 3.44 to 3.51 | |
 | non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 4.21 to 4.39 | |
+| load common-mode ring after READY, first burst after power-up (V) | at most 0.25 | 0.145 | ss_cold |
+| load excursion beyond a rail from EN, first burst after power-up (V) | at most 0.3 | -2.10 | ss_cold |
+| peak inductor current from EN, first burst after power-up (mA) | at most 45 | 9.48 | ss_cold |
+| load level at the end of the precharge count, from VDDH/2 (V) | at most 0.05 | 0.016 | ff_hot |
+| the same three at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (V, V, mA) | 0.25, 0.3, 45 | 0.167, -2.58, 11.3 | |
+| burst running in the last 5 us, each of the four burst cases (flag) | 1 | 1 | every case |
+| load common-mode ring after READY, each burst case (V) | at most 0.25 | 0.148 | ss_cold, receive |
+| load excursion beyond a rail from EN, each burst case (V) | at most 0.3 | -2.10 | ss_cold, 1 ms gap |
+| peak inductor current from EN, each burst case (mA) | at most 45 | 9.53 | ss_cold, receive |
+| peak current into a switched node in receive, remote 3 V peak on the line (uA) | at most 150 | 88.2 | ff_hot |
+| load excursion beyond a rail in receive (V) | at most 0.3 | -0.79 | ss_cold |
+| power in sleep, bench currents off (mW) | at most 0.1 | 0.0055 | ff_hot |
+| GP below VDDH and GN in sleep (V) | at most 0.3 | 3e-7, 4e-8 | ff_hot |
 
-The op-amp's M1 is the worst input-stage device for the saturation margin, and the extracted
-comparator's least is 91.1 mV.
+The op-amp's M1 is the worst input-stage device for the saturation margin. A negative excursion
+means the loads stayed inside the rails by that much. The burst cases start from the receive
+state's operating point, from sleep through the sequencer's precharge count, after a 10 us TX_EN gap
+(which the sequencer's holdoff stretches to 328 us of EN low) and after a 1 ms gap.
 
 The drawn core, in the same run of signoff/core.toml (signoff's own per-finger extraction, each
 edge):
@@ -111,8 +128,8 @@ extracted (signoff/core.toml gives the working).
 The offset record (`make offset-record`, doc/offset_record.md) runs 200 samples of the op-amp and
 divider benches at each corner on the schematic and predicts a differential 3 sigma of 22 to 24 mV at
 the load. The HD3 sweep (`make hd3-sweep`, doc/hd3_sweep.md) runs the model from 35 to 150 kHz at the
-three corners, and no point exceeds its limit (worst -53.8 dBc at tt and -46.5 dBc at ss_cold, at
-150 kHz).
+three corners, and no point exceeds its limit (worst -54.6 dBc at tt and -46.6 dBc at ss_cold, at
+150 kHz, rerun on the model of commit 17d2c73).
 
 ### Crossed corners
 
@@ -140,31 +157,39 @@ fault moves the model's figure with the circuit's (design notes).
 
 ## Run time
 
-The whole of .ci/run on a clean clone of commit 7baa1fd took 126 CPU-minutes (7496 s user and 56 s
-system, /usr/bin/time) and 21.8 minutes of wall time on 8 cores, against a budget of 240 CPU-minutes.
-This includes the builds (the OpenROAD flow takes about 2.3 CPU-minutes), the tests and the four
-planted faults (176 s of wall time). The run of commit b4f7226 took 386 CPU-minutes, because its
-whole-driver benches simulated one instance for every drawn finger and dummy with ngspice's default
-sparse solver. The benches now simulate the drawn cells with their fingers merged (`make extract`)
-and solve with KLU, which took one tt offset run over 3 us from 62 to 29 s of CPU. The time step
-stays at 1 ns. Per bench, from each run folder's wall time (tools/run_times.py):
+The whole of .ci/run on a clean clone of commit 17d2c73 took 141 CPU-minutes (8351 s user and 108 s
+system, /usr/bin/time) and 28.7 minutes of wall time on 8 cores, against a budget of 240 CPU-minutes.
+This includes the builds (the OpenROAD flow takes about 2.3 CPU-minutes), the tests and the five
+planted faults (613 s of wall time in gisod.toml, most of it the keeper fault, which reruns the
+burst bench's twelve runs). The run of commit 7baa1fd took 126 CPU-minutes. The burst bench and the
+longer startup bench add about 22 CPU-minutes, the keeper fault about 19, and the receive and sleep
+benches under one. Every phase with EN low runs as its own transient with a step of up to 100 ns, so
+a millisecond of precharge or gap costs about 20 CPU-seconds, and the switching phases keep their
+1 ns step. Per bench, from each run folder's wall time (tools/run_times.py):
 
 | bench | runs | least (s) | most (s) | minutes |
 |---|---|---|---|---|
-| offset | 60 | 49 | 88 | 68.4 |
-| tone | 3 | 365 | 443 | 20.5 |
-| idle | 4 | 85 | 177 | 8.9 |
-| startup | 4 | 102 | 132 | 8.0 |
-| model | 3 | 77 | 87 | 4.2 |
-| comparator (gisod.toml) | 3 | 56 | 63 | 3.0 |
-| comparator (core.toml) | 3 | 39 | 86 | 3.3 |
-| driver | 6 | 12 | 18 | 1.5 |
-| driver_core | 3 | 11 | 13 | 0.6 |
-| opamp, divider, stability, headroom | 124 | 0 | 3 | 0.5 |
-| logic | 1 | 9 | 9 | 0.2 |
+| offset | 60 | 32 | 67 | 45.2 |
+| burst | 12 | 69 | 122 | 19.8 |
+| tone | 3 | 310 | 347 | 16.5 |
+| startup | 4 | 127 | 177 | 10.6 |
+| idle | 4 | 94 | 125 | 7.4 |
+| model | 3 | 56 | 64 | 3.0 |
+| comparator (core.toml) | 3 | 33 | 77 | 2.9 |
+| comparator (gisod.toml) | 3 | 49 | 57 | 2.7 |
+| driver | 6 | 12 | 15 | 1.3 |
+| logic | 1 | 41 | 41 | 0.7 |
+| driver_core | 3 | 11 | 12 | 0.6 |
+| receive | 3 | 8 | 11 | 0.5 |
+| opamp, divider, stability, headroom | 124 | 0 | 2 | 0.5 |
+| sleep | 3 | 3 | 3 | 0.1 |
 | flow (reads the reports of `make flow`) | 1 | 0 | 0 | 0.0 |
+| faults: keep_legs_swapped (burst), fbdiv_pole_cap_half (idle), seq_ready_with_en (logic), opamp_narrow_input (opamp) | 76 | 0 | 134 | 25.5 |
 
-The offset row is still the largest term.
+The offset row is still the largest term. Its runs read 32 to 67 s here against 49 to 88 s in the
+run of 7baa1fd, over the same 9 us. The table reads each run's wall time, which depends on what ran
+beside it on the 8 cores, so its sums estimate the CPU time and only the whole run's figure above is
+measured.
 
 ## Testbenches
 
