@@ -32,7 +32,7 @@ sleep and after each burst.
 | transmit | high | low | on | both loops switching |
 | receive | low | high | on | switches off, analog blocks biased, each switched node kept at VDDH/2 through about 21 kohm |
 | sleep | low | high | off | switches off from VDDH alone, keepers, comparators and XREF divider off |
-| burst start | rising | falling | on | the loop starts from the kept level; READY 512 cycles after EN |
+| burst start | rising | falling | on | the loop starts from the kept level, and READY rises 512 cycles after EN |
 
 ## Results
 
@@ -200,8 +200,8 @@ ground, per side). benches/harness.spice adds 10 uA into each IREF, RST and EN w
 controls and line.
 
 A phase with EN low does not switch, so the startup and burst benches run it as its own transient
-with a step of up to 100 ns, and the next phase starts from its end state (.ic on the loads and the
-switched nodes; the burst bench refuses a hand-off while more than 0.1 mA flows in an inductor). The
+with a step of up to 100 ns, and the next phase starts from its end state through .ic on the loads and the
+switched nodes. The burst bench refuses a hand-off while more than 0.1 mA flows in an inductor. The
 switching phases keep the 1 ns step.
 
 | bench | circuit and stimulus | figures |
@@ -312,7 +312,7 @@ runs both.
 
 The driver takes NB from the bias of its half, because its dead time is a mirror of the bench current
 charging a MIM capacitor in the VDDH domain. The keeper cell takes NB too, and runs only while a
-bench current flows; VDDC is the comparator's supply, which it switches off without one. The XREF
+bench current flows. VDDC is the comparator's supply, which the keeper cell switches off without one. The XREF
 divider's IREF is half A's bench-current input, so the divider is off in sleep. BIAS_EN switches the
 microcontroller's bench currents.
 

@@ -50,7 +50,7 @@ follow the plots below.
 | VSS | supply | 0 V | ground |
 | INP, INN | in | VDD | DAC outputs, 0.6 V peak differential at 0.9 V, each behind the DAC's 1 kohm |
 | VCM | in | VDD | the DAC's 0.9 V common-mode reference |
-| IREFA, IREFB | in | VDD | 10 uA bench current into each half's bias; without it the half sleeps, and IREFA also runs the XREF divider |
+| IREFA, IREFB | in | VDD | 10 uA bench current into each half's bias (without it the half sleeps), IREFA also runs the XREF divider |
 | EN | in | VDD | high to switch; low holds both switches of each side off (outputs high impedance) |
 | RST | in | VDD | high discharges each integrating capacitor |
 | OUTP, OUTN | out | VDDH | switched nodes, to the board's LC filter |
