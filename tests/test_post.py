@@ -13,6 +13,12 @@ def assert_failed(result, message):
     assert " = " not in result.stdout
 
 
+def drop_vector(source, target, dropped):
+    """Write the raw file source to target without the vector named dropped."""
+    plot = read_raw(source)[0]
+    write_raw(target, {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != dropped})
+
+
 # RUN FOLDERS FROM NGSPICE
 
 def test_idle_on_an_ngspice_run():
@@ -248,9 +254,7 @@ def test_startup_fails_without_an_interval_before_vdd(run_folder):
 
 def test_startup_fails_without_the_load_nodes(run_folder):
     startup_folder(run_folder)
-    plot = read_raw(run_folder / "startup_vddh.raw")[0]
-    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "v(loadn)"}
-    write_raw(run_folder / "startup_vddh.raw", columns)
+    drop_vector(run_folder / "startup_vddh.raw", run_folder / "startup_vddh.raw", "v(loadn)")
     assert_failed(run_post("startup", run_folder), "missing loadn")
 
 
@@ -263,9 +267,7 @@ def test_startup_fails_with_a_file_missing(run_folder):
 # FAILURES
 
 def test_missing_vector_fails(run_folder):
-    plot = read_raw(CASES / "idle_run" / "idle.raw")[0]
-    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "i(ivddh)"}
-    write_raw(run_folder / "idle.raw", columns)
+    drop_vector(CASES / "idle_run" / "idle.raw", run_folder / "idle.raw", "i(ivddh)")
     assert_failed(run_post("idle", run_folder), "missing ivddh")
 
 
@@ -418,9 +420,7 @@ def test_receive_with_a_corrupt_raw_file_fails(run_folder, corrupt, message):
 
 def test_receive_without_the_vcm_current_fails(run_folder):
     receive_run(run_folder)
-    plot = read_raw(run_folder / "receive.raw")[0]
-    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "i(ivcm)"}
-    write_raw(run_folder / "receive.raw", columns)
+    drop_vector(run_folder / "receive.raw", run_folder / "receive.raw", "i(ivcm)")
     assert_failed(run_post("receive", run_folder), "missing ivcm")
 
 
@@ -470,9 +470,7 @@ def test_sleep_after_a_transient_operating_point_in_the_log_fails(run_folder):
 
 def test_sleep_without_a_gate_fails(run_folder):
     sleep_run(run_folder)
-    plot = read_raw(run_folder / "sleep.raw")[0]
-    columns = {name: plot.data[:, k] for k, name in enumerate(plot.names) if name != "v(gnb)"}
-    write_raw(run_folder / "sleep.raw", columns)
+    drop_vector(run_folder / "sleep.raw", run_folder / "sleep.raw", "v(gnb)")
     assert_failed(run_post("sleep", run_folder), "missing gnb")
 
 
