@@ -119,6 +119,26 @@ def driver():
             ("skew_ns", timing.skew * 1e9)]
 
 
+# OPERATING POINTS
+
+# ngspice falls back to a transient operating point without an error, and its end state need not
+# be the circuit's DC solution, so a run that took it is refused.
+_TRANSIENT_OP = re.compile(r"\btransient op\b", re.IGNORECASE)
+
+
+def _operating_point():
+    path = _run_folder() / "run.log"
+    if not path.is_file():
+        raise PostError(f"{path} is missing, so the operating point cannot be checked")
+    log = path.read_text(errors="replace")
+    if _TRANSIENT_OP.search(log):
+        raise PostError(f"{path}: the operating point did not converge, ngspice fell back to a "
+                        f"transient operating point")
+    if "Initial Transient Solution" not in log:
+        raise PostError(f"{path} holds no initial transient solution, so no transient started "
+                        f"from an operating point")
+
+
 def _burst_start(file_name):
     """Figures of a burst from EN rising to the end of the run, READY plus 5 us."""
     waves = _load(file_name, ["outp", "outn", "loadp", "loadn", "vddh", "en", "ilp", "iln"])
@@ -163,6 +183,7 @@ def _precharge(file_name, names):
 
 
 def startup():
+    _operating_point()
     common = ["loadp", "loadn", "vdd", "vddh", "ilp", "iln"]
     vddh_first, precharge_vddh = _precharge("startup_vddh_precharge.raw",
                                             common + ["gpa", "gna", "gpb", "gnb"])
@@ -192,6 +213,8 @@ HANDOFF_A = 0.1e-3  # inductor current a phase may hand on, since the next start
 
 
 def burst():
+    _operating_point()
+
     # A gap case hands the stopped burst's loads on by .ic, which holds only once the inductor
     # current has died away
     if (_run_folder() / "burst_stop.raw").exists():
@@ -211,26 +234,6 @@ def headroom():
     for instance, cell, nets in INPUT_STAGES:
         margins.update(saturation_margins(netlist, table, instance, cell, nets))
     return [("sat_margin_mv", min(margins.values()) * 1e3)]
-
-
-# EN LOW
-
-# ngspice falls back to a transient operating point without an error, and its end state need not
-# be the circuit's DC solution, so a run that took it is refused.
-_TRANSIENT_OP = re.compile(r"\btransient op\b", re.IGNORECASE)
-
-
-def _operating_point():
-    path = _run_folder() / "run.log"
-    if not path.is_file():
-        raise PostError(f"{path} is missing, so the operating point cannot be checked")
-    log = path.read_text(errors="replace")
-    if _TRANSIENT_OP.search(log):
-        raise PostError(f"{path}: the operating point did not converge, ngspice fell back to a "
-                        f"transient operating point")
-    if "Initial Transient Solution" not in log:
-        raise PostError(f"{path} holds no initial transient solution, so no transient started "
-                        f"from an operating point")
 
 
 def _all_supplies(waves):

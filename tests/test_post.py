@@ -13,6 +13,10 @@ def assert_failed(result, message):
     assert " = " not in result.stdout
 
 
+CONVERGED_LOG = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
+                 "Initial Transient Solution\n--------------------------\n")
+
+
 def drop_vector(source, target, dropped):
     """Write the raw file source to target without the vector named dropped."""
     plot = read_raw(source)[0]
@@ -177,6 +181,7 @@ def burst_run(path, ring=0.2, running_b=True, peak_a=30e-3, peak_b=-35e-3, dip=0
     columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(loadp)": loadp,
                "v(loadn)": loadn, "v(vddh)": vddh, "v(en)": en, "i(ilp)": ilp, "i(iln)": iln}
     write_raw(path, columns)
+    (path.parent / "run.log").write_text(CONVERGED_LOG)
 
 
 def startup_folder(folder, vddh_first=True):
@@ -234,6 +239,12 @@ def test_burst_fails_when_the_gap_takes_over_a_flowing_current(run_folder, left)
     stop_run(run_folder / "burst_stop.raw", left)
     burst_run(run_folder / "burst.raw")
     assert_failed(run_post("burst", run_folder), "still flows in an inductor")
+
+
+def test_burst_after_a_transient_operating_point_fails(run_folder):
+    burst_run(run_folder / "burst.raw")
+    (run_folder / "run.log").write_text("Note: Transient op started\n" + CONVERGED_LOG)
+    assert_failed(run_post("burst", run_folder), "transient operating point")
 
 
 def test_burst_fails_with_two_bursts_in_the_run(run_folder):
@@ -304,10 +315,6 @@ def test_unknown_bench(run_folder):
 
 
 # EN LOW
-
-CONVERGED_LOG = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
-                 "Initial Transient Solution\n--------------------------\n")
-
 
 def test_receive_on_an_ngspice_run():
     result = run_post("receive", CASES / "receive_run")
