@@ -125,11 +125,18 @@ DRC, LVS and the extraction pass on all three cells. The comparator's window is 
 the whole loop inside the idle-frequency row at ss_cold and ff_hot with the rest of the loop as
 extracted (signoff/core.toml gives the working).
 
-The offset record (`make offset-record`, doc/offset_record.md) runs 200 samples of the op-amp and
-divider benches at each corner on the schematic and predicts a differential 3 sigma of 22 to 24 mV at
-the load. The HD3 sweep (`make hd3-sweep`, doc/hd3_sweep.md) runs the model from 35 to 150 kHz at the
+The offset record (`make offset-record`, doc/offset_record.md, rerun on the circuit of commit
+17d2c73) runs 200 samples of the op-amp and divider benches at each corner on the schematic and
+predicts a differential 3 sigma of 21 to 22 mV at the load. The HD3 sweep (`make hd3-sweep`,
+doc/hd3_sweep.md, rerun on the model of commit 17d2c73) runs the model from 35 to 150 kHz at the
 three corners, and no point exceeds its limit (worst -54.6 dBc at tt and -46.6 dBc at ss_cold, at
-150 kHz, rerun on the model of commit 17d2c73).
+150 kHz).
+
+The burst bench hands each phase's end state to the next. One continuous run of its case 2 at tt,
+with a 1 ns step through the whole 328 us of EN low (the deck's phases joined into one transient, run
+by hand on the circuit of commit 17d2c73, 727 CPU-seconds), read the same figures: a ring of
+0.1147 V after READY against 0.1156 V, 8.294 mA peak in both, and the load common mode at the end of
+the gap 2.49229 V in both.
 
 ### Crossed corners
 

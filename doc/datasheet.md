@@ -168,12 +168,14 @@ few millivolts of the level it holds.
 | 10 us TX_EN gap, through the holdoff: ring after READY (V) | 0.116 | 0.143 | 0.099 |
 | 1 ms gap: ring after READY (V) | 0.118 | 0.148 | 0.096 |
 
-These come from the startup and burst benches (extracted). At the level shifter's worst pair (ss,
--40 C, 1.62 V, VDDH 5.5 V) the ring after power-up reads 0.167 V and the inductor current 11.3 mA.
-In every case the loads stay more than 2 V inside the rails and the inductors carry under 12 mA. What
-remains of the ring is mostly the carrier itself: without mismatch both halves switch in step, so
-their ripple on the loads is common mode, -0.12 to +0.07 V about VDDH/2 at tt in the settled idle run
-made for the plots below (extracted).
+These come from the startup and burst benches (extracted). Both benches run each phase with EN low
+as its own transient and hand its end state to the next. One continuous run of the 10 us gap case at
+tt with a 1 ns step throughout (by hand, outside CI) read the same ring within 1 mV. At the level
+shifter's worst pair (ss, -40 C, 1.62 V, VDDH 5.5 V) the ring after power-up reads 0.167 V and the
+inductor current 11.3 mA. In every case the loads stay more than 2 V inside the rails and the
+inductors carry under 12 mA. What remains of the ring is mostly the carrier itself: without mismatch
+both halves switch in step, so their ripple on the loads is common mode, -0.12 to +0.07 V about
+VDDH/2 at tt in the settled idle run made for the plots below (extracted).
 
 ![Burst from the receive state at tt](burst_start.png)
 

@@ -8,9 +8,9 @@ Each half's DC at the switched node moves by the op-amp's input offset times the
 
 | corner | op-amp mean (mV) | op-amp sigma (mV) | op-amp range (mV) | Rf/Rin from typical (%) | Rf/Rin sigma (%) | largest Rf/Rin departure (%) | XREF (V) | Rf/(Rin+1k) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.010 | 0.878 | -2.35 to 2.32 | +0.020 | 0.126 | 0.420 | 1.1666 | 4.911 |
-| ss_cold | -0.106 | 0.856 | -2.38 to 2.17 | -0.338 | 0.126 | 0.420 | 1.1250 | 4.908 |
-| ff_hot | 0.043 | 0.908 | -2.41 to 2.42 | +0.401 | 0.126 | 0.421 | 1.2083 | 4.908 |
+| tt | -0.122 | 0.826 | -2.67 to 2.03 | +0.020 | 0.126 | 0.420 | 1.1662 | 4.911 |
+| ss_cold | -0.234 | 0.808 | -2.70 to 1.86 | -0.338 | 0.126 | 0.420 | 1.1246 | 4.908 |
+| ff_hot | -0.078 | 0.852 | -2.70 to 2.16 | +0.401 | 0.126 | 0.421 | 1.2077 | 4.908 |
 
 Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%. The mean of Rf/Rin moves with the resistor corner, because Rf and Rin are units of different widths. That shift moves the gain and both halves alike, and the departure column is taken from each corner's mean.
 
@@ -18,9 +18,9 @@ Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%. The
 
 | corner | op-amp share per half, sigma (mV) | ratio share per half, sigma (mV) | per half sigma (mV) | per half 3 sigma (mV) | differential 3 sigma (mV) |
 |---|---|---|---|---|---|
-| tt | 5.11 | 1.57 | 5.34 | 16.0 | 22.7 |
-| ss_cold | 4.98 | 1.33 | 5.15 | 15.5 | 21.9 |
-| ff_hot | 5.28 | 1.80 | 5.58 | 16.7 | 23.7 |
+| tt | 4.81 | 1.56 | 5.05 | 15.2 | 21.4 |
+| ss_cold | 4.70 | 1.32 | 4.88 | 14.6 | 20.7 |
+| ff_hot | 4.95 | 1.80 | 5.27 | 15.8 | 22.4 |
 
 Budget: a true differential 3 sigma of 35 mV or less against the row's 50 mV. The comparator's offset and the driver's timing, divided by the integrator's DC gain, add under 0.5 mV and are left out.
 
@@ -32,9 +32,15 @@ From the last sign-off report (build/signoff/gisod/report.json), the offset row 
 {
   "name": "offset",
   "status": "pass",
-  "text": "-24.47496 mV (at least -50, at most 50) at ff_hot, 3sigma of 20 samples; 6 values from -24.475 to 20.627"
+  "text": "-29.43623 mV (at least -50, at most 50) at ff_hot, 3sigma of 20 samples; 6 values from -29.436 to 29.008"
 }
 ```
+
+The last design run of the offset bench (build/signoff/gisod.sim.offset/spec/values.csv, `signoff sim`, not a sign-off) reads:
+
+| where | mean - 3 sigma (mV) | mean + 3 sigma (mV) | mean (mV) | sigma (mV) |
+|---|---|---|---|---|
+| tt, 3sigma of 20 samples | -26.36 | 26.84 | 0.24 | 8.87 |
 
 ## Against the budget
 
