@@ -245,7 +245,7 @@ in layout/ that places the PDK's own device generators and wires them by hand, w
 procedures shared in layout/devices.tcl. The comparator's pair is common-centroid (ABBA) with
 dummies, its cross-coupled loads are interdigitated, and its two branches mirror each other. The
 driver's two level-shifter branches and its two dead-time ramps mirror each other about the VDDH
-rail. The other half uses the same cells. The bridge, op-amp, XREF divider and filter-divider stay
+rail. The other half uses the same cells. The bridge, op-amp, XREF divider, filter-divider and keeper stay
 schematic.
 
 | cell | area (um2) | wiring (fF) | plot |
