@@ -139,13 +139,19 @@ def _operating_point():
                         f"from an operating point")
 
 
+def _supply_up(file_name, vddh):
+    """VDDH at the end of the run, which must have come up."""
+    if not vddh[-1] > 0:
+        raise PostError(f"{file_name}: VDDH ends at {vddh[-1]:.6g} V, the supply never came up")
+    return vddh[-1]
+
+
 def _burst_start(file_name):
     """Figures of a burst from EN rising to the end of the run, READY plus 5 us."""
     waves = _load(file_name, ["outp", "outn", "loadp", "loadn", "vddh", "en", "ilp", "iln"])
     time = waves["time"]
     vddh = waves["vddh"]
-    if not vddh[-1] > 0:
-        raise PostError(f"{file_name}: VDDH ends at {vddh[-1]:.6g} V, the supply never came up")
+    _supply_up(file_name, vddh)
     rising = crossings(time, waves["en"], 0.5 * np.max(waves["en"]), "rise")
     if rising.size != 1:
         raise PostError(f"{file_name}: EN rises {rising.size} times, the run must hold one burst")
@@ -175,9 +181,7 @@ def _burst_start(file_name):
 def _precharge(file_name, names):
     """The load common mode's distance from VDDH/2 when the precharge ends."""
     waves = _load(file_name, names)
-    final = waves["vddh"][-1]
-    if not final > 0:
-        raise PostError(f"{file_name}: VDDH ends at {final:.6g} V, the supply never came up")
+    final = _supply_up(file_name, waves["vddh"])
     level = (waves["loadp"][-1] + waves["loadn"][-1]) / 2
     return waves, abs(level - final / 2)
 
