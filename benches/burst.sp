@@ -45,6 +45,7 @@ rline loadp loadn 100
 .ic v(loadp)={load_p} v(loadn)={load_n} v(outp)={switch_p} v(outn)={switch_n}
 
 .control
+set num_threads=1
 let start_case = @vcase[dc]
 save v(outp) v(outn) v(loadp) v(loadn) v(vddh) v(en) i(v.xlcp.vsense) i(v.xlcn.vsense)
 

@@ -26,6 +26,7 @@ xdrv out outb en gp gn vdd vddh 0 nb gisod_drv
 xwdrv out outb gp gn 0 0 gisod_wires_driver
 
 .control
+set num_threads=1
 save inp inm out outb vddc xcomp.pa xcomp.pb xcomp.la xcomp.lb vddc#branch
 
 * DELAY

@@ -10,6 +10,7 @@ vy y 0 0
 xfb sw in x y 0 gisod_fbdiv
 
 .control
+set num_threads=1
 op
 let ratio_typ = 5.0786
 let rf_kohm = -1/i(vsw)/1000

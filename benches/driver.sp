@@ -39,6 +39,7 @@ vhalf half 0 {vddh/2}
 .ic v(load)={vddh/2}
 
 .control
+set num_threads=1
 save inp inm gp gn sw vddh out vdd#branch vddh#branch vbridge#branch
 tran 0.02n 440n
 

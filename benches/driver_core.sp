@@ -43,6 +43,7 @@ vhalf half 0 {vddh/2}
 .ic v(load)={vddh/2}
 
 .control
+set num_threads=1
 save in inb gp gn sw vddh
 tran 0.02n 320n
 

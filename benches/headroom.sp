@@ -36,6 +36,7 @@ vrst rst 0 0
 xcomp y xref cout coutb nb nc vdd 0 gisod_comp
 
 .control
+set num_threads=1
 op
 let corr_v = v(corr) + 2*(v(y) - v(xref))
 alter vcorr dc = corr_v

@@ -13,6 +13,7 @@ GISOD idle: inputs at the common mode, limit-cycle frequency and supply power
 .ic v(loadp)={vddh/2} v(loadn)={vddh/2} v(outp)={vddh/2} v(outn)={vddh/2}
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(loadp) v(loadn) v(vdd) v(vddh) i(vvdd) i(vvddh)
 tran 1n $&t_stop
 let ivdd = i(vvdd)

@@ -53,6 +53,7 @@ xlow vddh vddh swl vbl 0 gisod_bridge
 ilow 0 swl 20m
 
 .control
+set num_threads=1
 * OPERATING POINT
 * Two passes of the servo take out its last millivolts at Y
 op

@@ -51,6 +51,7 @@ iagainst sw_h 0 pwl(0 0 5n 0 10n 8m 230n 8m 250n -8m 480n -8m)
 rhold_h sw_h half 10k
 
 .control
+set num_threads=1
 save inp_s inm_s gp_s gn_s sw_s inp_h inm_h gp_h gn_h sw_h vddh
 tran 0.02n 440n
 let inp_s = v(inp_s)

@@ -7,6 +7,7 @@ GISOD short idle run for the model bench: inputs at the common mode, limit-cycle
 .ic v(loadp)={vddh/2} v(loadn)={vddh/2} v(outp)={vddh/2} v(outn)={vddh/2}
 
 .control
+set num_threads=1
 save v(outp) v(outn)
 tran 1n 8u
 write model_idle_transistors.raw outp outn

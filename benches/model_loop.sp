@@ -39,6 +39,7 @@ rline loadp loadn 100
 .csparam stop_time={t_stop}
 
 .control
+set num_threads=1
 pre_osdi ../build/model/gisod_half.osdi
 save outp outn loadp loadn dacp dacn
 tran 0.2n $&stop_time 0 1n

@@ -7,6 +7,7 @@ GISOD offset: differential DC at the load with the inputs at the common mode, on
 .ic v(loadp)={vddh/2} v(loadn)={vddh/2} v(outp)={vddh/2} v(outn)={vddh/2}
 
 .control
+set num_threads=1
 save v(loadp) v(loadn) v(outp) v(outn) v(vddh)
 tran 1n 4u
 write offset.raw loadp loadn outp outn vddh

@@ -17,6 +17,7 @@ xop xref inm out rst nb nc vdda 0 gisod_opamp
 vrst rst 0 {vdd}
 
 .control
+set num_threads=1
 op
 let offset_mv = 1000*(v(inm) - v(xref))
 let xref_v = v(xref)

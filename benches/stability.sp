@@ -42,6 +42,7 @@ vinj out y dc 0 ac 0
 iinj 0 y dc 0 ac 0
 
 .control
+set num_threads=1
 op
 let corr_v = v(corr) + 2*(v(y) - v(xref))
 alter vcorr dc = corr_v

@@ -18,6 +18,7 @@ GISOD start-up: both power-up orders from 0 V, the keeper's precharge, then the 
 .ic v(loadp)={load_p} v(loadn)={load_n} v(outp)={switch_p} v(outn)={switch_n}
 
 .control
+set num_threads=1
 let first = 0
 foreach order vddh vdd
   alterparam vdd_first = $&first

@@ -8,6 +8,7 @@ GISOD tone: 100 kHz at full scale, load amplitude, gain, third harmonic and effi
 .ic v(loadp)={vddh/2} v(loadn)={vddh/2} v(outp)={vddh/2} v(outn)={vddh/2}
 
 .control
+set num_threads=1
 save v(dacp) v(dacn) v(loadp) v(loadn) v(vdd) v(vddh) i(vvdd) i(vvddh)
 tran 1n 55u
 let ivdd = i(vvdd)
