@@ -140,11 +140,13 @@ run: netlists extract python
 	signoff sim signoff/gisod.toml tone --corner tt
 
 signoff: netlists extract model flow python
+	signoff run signoff/core.toml
+	signoff run signoff/crossed.toml
 	signoff run signoff/gisod.toml
 
 # 200 mismatch samples of the op-amp and divider benches at each corner, into doc/offset_record.md
 offset-record: netlists
-	$(PYTHON) tools/offset_record.py
+	$(PYTHON) tools/offset_record.py $(if $(REPORT),--report $(REPORT)) $(if $(REPORT_NAME),--report-name "$(REPORT_NAME)")
 
 clean:
 	rm -rf build

@@ -190,11 +190,11 @@ files. These findings and their fixes are in the design.
        add up to about 145, and the extracted core, the model, the core configuration, the flow,
        the logic benches and the faults add about 55 more.
      - risks CI time
-     - The budget is kept in CPU-minutes against 240, and the README's run-time table gives both
-       wall and CPU time from one whole run. The whole-driver benches simulate the drawn cells with
+     - The budget is kept in CPU-minutes, now 200, and the README's run-time table gives both wall
+       and CPU time from one whole run. The whole-driver benches simulate the drawn cells with
        their parallel fingers merged and solve with KLU, which brought the whole run from 386 to
-       157 CPU-minutes.
-     - the README's run-time table
+       157 CPU-minutes, and every ngspice run takes one thread. The run of 0eeb78a took 224.
+     - the README's run-time table; ci_time in signoff/pending while over
    * - R19
      - A model whose switch ignores EN and whose integrator ignores RST oscillates from time zero,
        so a sequencer that never raises EN, or raises RST while EN is high, still passes.

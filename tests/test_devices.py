@@ -53,24 +53,20 @@ def test_headroom_picks_the_op_amp_when_it_is_worst():
     assert figures(result.stdout) == [("sat_margin_mv", pytest.approx(100.0, abs=1e-6))]
 
 
-def test_headroom_picks_the_comparator_when_it_is_worst(run_folder):
+# The comparator's pair, then its tail, made the worst device
+@pytest.mark.parametrize("line, worse, margin_mv", [
+    ("0.45                 -0.40", "0.45                 -0.12", 40.0),
+    ("-0.55                  0.29", "-0.55                  0.15", 30.0),
+])
+def test_headroom_picks_the_comparator_device_that_is_worst(run_folder, line, worse, margin_mv):
     netlist, listing = case_files()
-    listing = listing.replace("0.45                 -0.40", "0.45                 -0.12")
+    assert line in listing
+    listing = listing.replace(line, worse)
     (run_folder / "cells.spice").write_text(netlist)
     (run_folder / "run.log").write_text(listing)
     result = run_post("headroom", run_folder)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == [("sat_margin_mv", pytest.approx(40.0, abs=1e-6))]
-
-
-def test_headroom_picks_the_comparator_tail_when_it_is_worst(run_folder):
-    netlist, listing = case_files()
-    listing = listing.replace("-0.55                  0.29", "-0.55                  0.15")
-    (run_folder / "cells.spice").write_text(netlist)
-    (run_folder / "run.log").write_text(listing)
-    result = run_post("headroom", run_folder)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == [("sat_margin_mv", pytest.approx(30.0, abs=1e-6))]
+    assert figures(result.stdout) == [("sat_margin_mv", pytest.approx(margin_mv, abs=1e-6))]
 
 
 # FAILURES

@@ -132,8 +132,8 @@ def test_missing_corner_fails(runs):
 
 
 def test_absent_report_is_said_plainly(tmp_path):
-    text = " ".join(offset_record.whole_driver(tmp_path))
-    assert "absent" in text and "no whole-driver figure" in text
+    text = " ".join(offset_record.whole_driver(tmp_path, tmp_path / "report.json", "a missing run"))
+    assert "absent" in text and "no whole-driver figure" in text and "a missing run" in text
 
 
 def test_ratio_shift_with_the_corner_is_not_a_sample_failure(tmp_path, runs):

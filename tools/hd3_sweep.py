@@ -93,7 +93,8 @@ def write_table(path, results, out):
              f"corner with `signoff sim {CONFIG} model --out {out.relative_to(ROOT)}` and then "
              "runs two Verilog-A halves (model/gisod_half.va) with the bench LC filter and the "
              "100 ohm line. The DAC drives 0.6 V peak differential at every tone, and HD3 is read "
-             "at the load over five tone periods after 10 us, as on the tone bench. Every figure "
+             "at the load over five tone periods after 10 us of settling (the tone bench on the "
+             "transistors settles for 5 us). Every figure "
              "here comes from the model or from the describing function, except the transistor "
              "idle frequency, which is the model bench's short idle run on the schematic with the "
              "extracted core.", "",

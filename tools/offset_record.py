@@ -168,44 +168,24 @@ def find_offset_row(node):
     return None
 
 
-def whole_driver(root):
-    report = root / "build" / "signoff" / "gisod" / "report.json"
+def whole_driver(root, report, name):
+    """The offset row of a sign-off report; name says which run wrote it."""
     if not report.is_file():
-        return [f"No sign-off report was found ({report.relative_to(root)} is absent), so this record "
-                "has no whole-driver figure. Run the offset row through the sign-off tool to add it."]
+        return [f"No sign-off report was found ({name} is absent), so this record has no whole-driver "
+                "figure. Run the offset row through the sign-off tool to add it."]
     try:
         row = find_offset_row(json.loads(report.read_text()))
     except json.JSONDecodeError as error:
-        return [f"The sign-off report {report.relative_to(root)} could not be read ({error}), "
+        return [f"The sign-off report of {name} could not be read ({error}), "
                 "so this record has no whole-driver figure."]
     if row is None:
-        return [f"The sign-off report {report.relative_to(root)} holds no offset row, "
+        return [f"The sign-off report of {name} holds no offset row, "
                 "so this record has no whole-driver figure."]
-    return ["From the last sign-off report (build/signoff/gisod/report.json), the offset row as it stands:",
+    return [f"From the sign-off report of {name}, the offset row:",
             "", "```", json.dumps(row, indent=2)[:4000], "```"]
 
 
-def design_run(root):
-    """The last design run of the offset bench, if one was made with signoff sim."""
-    path = root / "build" / "signoff" / "gisod.sim.offset" / "spec" / "values.csv"
-    if not path.is_file():
-        return []
-    found = {}
-    with path.open(newline="") as handle:
-        for line in csv.DictReader(handle):
-            if line["row"] == "offset":
-                found.setdefault(line["where"], []).append(float(line["value"]))
-    lines = ["", f"The last design run of the offset bench ({path.relative_to(root)}, `signoff sim`, "
-             "not a sign-off) reads:", "",
-             "| where | mean - 3 sigma (mV) | mean + 3 sigma (mV) | mean (mV) | sigma (mV) |",
-             "|---|---|---|---|---|"]
-    for where, values in found.items():
-        low, high = min(values), max(values)
-        lines.append(f"| {where} | {low:.2f} | {high:.2f} | {(low + high) / 2:.2f} | {(high - low) / 6:.2f} |")
-    return lines if found else []
-
-
-def write_record(root, record, samples, path):
+def write_record(root, record, samples, path, report, report_name):
     lines = [
         "# Offset record",
         "",
@@ -254,8 +234,7 @@ def write_record(root, record, samples, path):
         "## Whole driver, 20 samples",
         "",
     ]
-    lines += whole_driver(root)
-    lines += design_run(root)
+    lines += whole_driver(root, report, report_name)
     lines += ["", "## Against the budget", ""]
     failures = [(corner, text) for corner in CORNERS for text in record[corner]["failures"]]
     if failures:
@@ -274,6 +253,10 @@ def main():
     parser.add_argument("--out", default="build/offset-record")
     parser.add_argument("--record", default="doc/offset_record.md")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--report", default="build/signoff/gisod/report.json",
+                        help="report.json of the sign-off run whose offset row the record quotes")
+    parser.add_argument("--report-name", default="the last local sign-off run (build/signoff/gisod)",
+                        help="words that name that run in the record")
     args = parser.parse_args()
     if args.samples < 2:
         parser.error("--samples must be at least 2")
@@ -285,7 +268,8 @@ def main():
             for bench in ("opamp", "divider"):
                 run_bench(root, bench, args.samples, args.jobs, out / bench)
         record = corner_record(out / "opamp", out / "divider", args.samples)
-        failures = write_record(root, record, args.samples, root / args.record)
+        failures = write_record(root, record, args.samples, root / args.record,
+                                root / args.report, args.report_name)
     except RecordError as error:
         print(f"offset record: {error}", file=sys.stderr)
         return 1

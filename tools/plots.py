@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gisod_measure import coherent_spectrum, load_vectors  # noqa: E402
+from gisod_measure.post import TONE_SETTLED_S  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -19,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gisod.toml"
 TONE_HZ = 100e3
-TONE_START = 10e-6  # settling before the five measured periods, as in the tone bench
+TONE_START = TONE_SETTLED_S  # the tone bench's own window
 TONE_PERIODS = 5
 IDLE_WINDOW = 2e-6  # last part of the idle run, a few carrier periods
 READY_S = 512 / 50e6  # EN high to READY high at the sequencer's 50 MHz clock
@@ -173,7 +174,7 @@ def plot_spectrum(run_folder, image):
     axes.set_ylabel("LOADP - LOADN (dBc)")
     axes.grid(alpha=0.3)
     axes.set_title("Load spectrum, 100 kHz tone at 0.6 V peak differential, tt", fontsize=10)
-    save(figure, image, f"tone bench, {run_folder.name}, five periods after 10 us; {SOURCE_NOTE}")
+    save(figure, image, f"tone bench, {run_folder.name}, five periods after {TONE_START * 1e6:g} us; {SOURCE_NOTE}")
     print(f"wrote {image} (fundamental {reference:.4f} V peak, HD3 {tone.hd3_dbc:.2f} dBc)")
 
 

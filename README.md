@@ -36,29 +36,31 @@ sleep and after each burst.
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit 17d2c73, in which
-both configurations end SIGNOFF PASS. In that run the comparator, the driver and the bias are
-simulated from their extracted layouts (capacitance only, parallel fingers merged, see Layout), and
-the op-amp, bridge, XREF divider, filter-divider and keeper from their schematics, with junction
-areas. The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C, resistors and
-capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, low). Where a figure is printed for each half, each
-edge or each case, the worst is shown. doc/datasheet.md has the full characteristics, the modes, the
-describing-function analysis beside the model and the transistors, and the application notes.
+Every figure below comes from one whole run of .ci/run on a clean clone of commit 0eeb78a, in which
+all three configurations (gisod.toml, core.toml and crossed.toml) end SIGNOFF PASS. In that run the
+comparator, the driver and the bias are simulated from their extracted layouts (capacitance only,
+parallel fingers merged, see Layout), and the op-amp, bridge, XREF divider, filter-divider and keeper
+from their schematics, with junction areas and the estimated wire loads of the nets between the
+blocks (see Testbenches). The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V,
+-40 C, resistors and capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, low), with IREF at 10 uA
+unless a row sets 8 or 12 uA. Where a figure is printed for each half, each edge or each case, the
+worst is shown. doc/datasheet.md has the full characteristics, the modes, the describing-function
+analysis beside the model and the transistors, and the application notes.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.035 | 2.944 | met |
-| closed-loop gain (V/V) | 4.85 to 5.15 | 4.974 | 5.058 | 4.907 | met |
-| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.1 | -49.9 | -59.9 | met |
-| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.160 | 1.730 | 2.666 to 2.669 | met |
-| efficiency at full power (%) | at least 70 at tt | 85.8 | | | met |
-| idle power (mW) | at most 15 at tt | 3.36 | | | met |
-| non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.57 to 3.68 | met |
-| driver skew (ns, stretch), extracted core | under 0.5 | 0.105 | 0.109 | 0.121 | met |
-| integrator phase margin (deg) | at least 45 | 61.3 | 60.0 | 54.3 | met |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | 26.8 | 24.1 | -29.4 | met |
+| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.995 | 3.051 | 2.951 | met |
+| closed-loop gain (V/V) | 4.85 to 5.15 | 4.992 | 5.085 | 4.918 | met |
+| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.7 | -50.8 | -61.8 | met |
+| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.239 to 2.241 | 1.778 | 2.794 | met |
+| efficiency at full power (%) | at least 70 at tt | 85.7 | | | met |
+| idle power (mW) | at most 15 at tt | 3.34 | | | met |
+| non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.85 | 4.04 to 4.16 | 3.57 to 3.58 | met |
+| driver skew (ns, stretch), extracted core | under 0.5 | 0.118 | 0.116 | 0.133 | met |
+| integrator phase margin (deg) | at least 45 | 80.9 | 88.9 | 73.5 | met |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -21.5 | -20.4 | -22.7 | met |
 | start-up in both orders (flag) | 1 | 1 | 1 | 1 | met |
-| model idle frequency against the transistors (%), model | at most 10 | 0.94 | 1.00 | 0.59 | met |
+| model idle frequency against the transistors (%), model | at most 10 | 0.45 | 1.85 | 0.02 | met |
 
 | row | limit | figure | status |
 |---|---|---|---|
@@ -68,68 +70,72 @@ describing-function analysis beside the model and the transistors, and the appli
 | routed sequencer, worst hold slack, fast corner (ns) | at least 0 | 0.200 | met |
 | routing and design-rule violations of the flow | 0 | 0 | met |
 
-The offset samples have a sigma of 8.0 to 9.7 mV and a mean of -0.2 to 0.2 mV. The keeper, the
-op-amp's reset path and the XREF divider's switch put new devices into the netlists, so these are
-different mismatch draws from those of the run before (sigma 7.0 to 7.5 mV). The signoff table marks
-the whole-driver rows "met on the schematic", because the blocks that stay schematic (above) are in
-every whole-driver run. The model reads 2.141, 1.750 and 2.660 MHz against 2.161, 1.733 and 2.676 MHz
-from the model bench's 8 us transistor run. The sequencer waits 512 cycles after EN before READY, and
-its routed layout has 227 cells on sky130hd (doc/sequencer.md).
+The offset samples have a sigma of 6.4 to 7.1 mV and a mean of -1.4 to -1.6 mV. The signoff table
+marks the whole-driver rows "met on the schematic", because the blocks that stay schematic (above)
+are in every whole-driver run. The model reads 2.231, 1.811 and 2.795 MHz against 2.240, 1.778 and
+2.794 MHz from the model bench's 8 us transistor run. The sequencer waits 512 cycles after EN before
+READY, and its routed layout has 227 cells on sky130hd (doc/sequencer.md).
 
 The project's own rows, from the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 2.63 | ff_hot |
+| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 3.02 | ff_hot |
 | filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | ss_cold |
-| op-amp unity loop-gain frequency (MHz) | at least 60 | 85.7 | tt |
-| comparator hysteresis (mV) | at most 1 | 0.002 | ff_hot |
-| comparator swing margin at the replica inverters (mV) | at least 100 | 249 | ss_cold |
-| input-stage saturation margin, ss, -40 C, 1.62 V, VDDH 5.5 V (mV) | at least 50 | 77.8 | |
-| GP below VDDH with VDD absent (V) | at most 0.3 | 6e-5 | ff_hot |
-| GN with VDD absent (V) | at most 0.3 | 5e-5 | ss_cold |
+| op-amp unity loop-gain frequency (MHz) | at least 60 | 95.9 | ff_hot |
+| comparator hysteresis (mV) | at most 1 | 0.004 | ff_hot |
+| comparator swing margin at the replica inverters (mV) | at least 100 | 251 | ss_cold |
+| input-stage saturation margin, every corner at VDDH 4.5 and 5.5 V (mV) | at least 50 | 91.7 | ss_cold, 4.5 V |
+| GP below VDDH with VDD absent (V) | at most 0.3 | 7e-5 | ff_hot |
+| GN with VDD absent (V) | at most 0.3 | 4e-5 | ss_cold |
 | inductor current with VDD absent (mA) | at most 1 | 0.0017 | ff_hot |
-| non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 4.55 to 4.70 | |
-| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.740 | |
+| non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 4.54 to 4.56 | |
+| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.813 | |
 | start-up at that supply pair (flag) | 1 | 1 | |
-| non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 3.44 to 3.51 | |
-| non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 4.21 to 4.39 | |
-| load common-mode ring after READY, first burst after power-up (V) | at most 0.25 | 0.145 | ss_cold |
-| load excursion beyond a rail from EN, first burst after power-up (V) | at most 0.3 | -2.10 | ss_cold |
-| peak inductor current from EN, first burst after power-up (mA) | at most 45 | 9.48 | ss_cold |
+| non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 3.41 to 3.44 | |
+| non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 4.21 to 4.26 | |
+| non-overlap with IREF at 8 and 12 uA, ss_cold and ff_hot (ns) | 2 to 6 | 3.17 to 4.90 | ff_hot 12 uA, ss_cold 8 uA |
+| the same at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 3.97 to 5.39 | 12 uA, 8 uA |
+| idle frequency with IREF at 8 and 12 uA, ss_cold and ff_hot (MHz) | 1.5 to 3.0 | 1.752 to 2.835 | ss_cold 8 uA, ff_hot 12 uA |
+| load common-mode ring after READY, first burst after power-up (V) | at most 0.25 | 0.141 | ss_cold |
+| load excursion beyond a rail from EN, first burst after power-up (V) | at most 0.3 | -2.11 | ss_cold |
+| peak inductor current from EN, first burst after power-up (mA) | at most 45 | 9.25 | ss_cold |
 | load level at the end of the precharge count, from VDDH/2 (V) | at most 0.05 | 0.016 | ff_hot |
-| the same three at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (V, V, mA) | 0.25, 0.3, 45 | 0.167, -2.58, 11.3 | |
+| the same three at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (V, V, mA) | 0.25, 0.3, 45 | 0.158, -2.59, 10.8 | |
 | burst running in the last 5 us, each of the four burst cases (flag) | 1 | 1 | every case |
-| load common-mode ring after READY, each burst case (V) | at most 0.25 | 0.148 | ss_cold, receive |
+| load common-mode ring after READY, each burst case (V) | at most 0.25 | 0.145 | ss_cold, 1 ms gap |
 | load excursion beyond a rail from EN, each burst case (V) | at most 0.3 | -2.10 | ss_cold, 1 ms gap |
-| peak inductor current from EN, each burst case (mA) | at most 45 | 9.53 | ss_cold, receive |
-| peak current into a switched node in receive, remote 3 V peak on the line (uA) | at most 150 | 88.2 | ff_hot |
+| peak inductor current from EN, each burst case (mA) | at most 45 | 9.30 | ss_cold, receive |
+| peak current into a switched node in receive, remote 3 V peak on the line (uA) | at most 150 | 88.3 | ff_hot |
+| each load's distance from VDDH/2 at the receive operating point (V) | at most 0.05 | 0.015 | ff_hot |
 | load excursion beyond a rail in receive (V) | at most 0.3 | -0.79 | ss_cold |
-| power in sleep, bench currents off (mW) | at most 0.1 | 0.0055 | ff_hot |
+| power in sleep, bench currents off (mW) | at most 0.1 | 0.0068 | ff_hot |
 | GP below VDDH and GN in sleep (V) | at most 0.3 | 3e-7, 4e-8 | ff_hot |
 
-The op-amp's M1 is the worst input-stage device for the saturation margin. A negative excursion
+The op-amp's tail sink M6 has the least saturation margin of the input stages. A negative excursion
 means the loads stayed inside the rails by that much. The burst cases start from the receive
 state's operating point, from sleep through the sequencer's precharge count, after a 10 us TX_EN gap
-(which the sequencer's holdoff stretches to 328 us of EN low) and after a 1 ms gap.
+(which the sequencer's holdoff stretches to 328 us of EN low) and after a 1 ms gap. With the
+bench current at 8 or 12 uA the dead time stays at least 1.1 ns inside its 2 to 6 ns window at
+ss_cold and ff_hot, and 0.6 ns inside it at the level shifter's worst supply pair with 8 uA.
 
 The drawn core, in the same run of signoff/core.toml (signoff's own per-finger extraction, each
 edge):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| comparator delay on its own bench (ns) | 2.5 to 13.3 | 5.57 to 6.19 | 6.94 to 8.33 | 4.58 to 4.71 |
-| non-overlap of the driver alone into the bridge switches' gates (ns) | 2 to 6 | 3.71 to 3.93 | 4.03 to 4.16 | 3.43 to 3.75 |
+| comparator delay on its own bench (ns) | 2.5 to 13.3 | 5.75 to 6.02 | 7.17 to 8.05 | 4.36 to 4.90 |
+| non-overlap of the driver alone into the bridge switches' gates (ns) | 2 to 6 | 3.58 to 3.92 | 3.89 to 4.15 | 3.32 to 3.74 |
 
 DRC, LVS and the extraction pass on all three cells. The comparator's window is the delay that keeps
 the whole loop inside the idle-frequency row at ss_cold and ff_hot with the rest of the loop as
 extracted (signoff/core.toml gives the working).
 
 The offset record (`make offset-record`, doc/offset_record.md, rerun on the circuit of commit
-17d2c73) runs 200 samples of the op-amp and divider benches at each corner on the schematic and
-predicts a differential 3 sigma of 21 to 22 mV at the load. The HD3 sweep (`make hd3-sweep`,
-doc/hd3_sweep.md, rerun on the model of commit 17d2c73) runs the model from 35 to 150 kHz at the
-three corners, and no point exceeds its limit (worst -54.6 dBc at tt and -46.6 dBc at ss_cold, at
+0eeb78a) runs 200 samples of the op-amp and divider benches at each corner on the schematic and
+predicts a differential 3 sigma of 21.8 to 23.6 mV at the load. The HD3 sweep (`make hd3-sweep`,
+doc/hd3_sweep.md, rerun on the model of commit 0eeb78a) runs the model from 35 to 150 kHz at the
+three corners, and no point exceeds its limit (worst -54.1 dBc at tt and -47.1 dBc at ss_cold, at
 150 kHz).
 
 The burst bench hands each phase's end state to the next. One continuous run of its case 2 at tt,
@@ -138,65 +144,89 @@ by hand on the circuit of commit 17d2c73, 727 CPU-seconds), read the same figure
 0.1147 V after READY against 0.1156 V, 8.294 mA peak in both, and the load common mode at the end of
 the gap 2.49229 V in both.
 
-### Crossed corners
+### Crossings of the ranges
 
-Each block's shortest bench was run once outside CI at four crossings of the specification's ranges
-(slow and cold at high supply, fast and hot at low supply, and each extreme with the passives at the
-other end), by the configuration tools/crossed_corners.toml. Every block works there. The integrator's
-phase margin reads 43.1 degrees at ff, 85 C, 1.98 V with resistors and capacitors high (39.0 degrees
-with resistors high and capacitors low) against the 45 degree row, because the op-amp's nulling
-resistor sets both its crossover and its margin. This stays open in signoff/pending, with three
-recorded attempts in the design notes, and the note Crossed corners in doc/ has the table.
+signoff/crossed.toml (kind models, with rows of its own and no locked include) runs the blocks'
+shorter benches and the idle bench at seven crossings of the specification's ranges that the three
+locked corners leave out: fast devices with high-sheet passives, slow devices with low ones, and both
+skewed processes at both temperature ends, which move the n to p ratio of the level shifter, the
+dead-time inverters and the comparator's replica inverters. It lists the same cells and layouts as
+gisod.toml. From the same CI run, where it ends SIGNOFF PASS:
+
+| crossing | process, VDD, VDDH, temperature, passives | phase margin (deg) | GBW (MHz) | non-overlap (ns) | comparator swing margin (mV) | op-amp offset, no mismatch (mV) | input-stage margin (mV) | idle (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_highrc | ff, 1.98 V, 5.5 V, 85 C, resistors and capacitors high | 81.7 | 83.9 | 4.09 to 4.15 | 345 | 0.23 | 94.0 | 2.009 |
+| ff_hot_hl | ff, 1.98 V, 5.5 V, 85 C, resistors high, capacitors low | 72.6 | 95.3 | 3.57 to 3.58 | 345 | 0.23 | 94.0 | 2.366 |
+| ss_cold_lowrc | ss, 1.62 V, 4.5 V, -40 C, resistors and capacitors low | 80.8 | 123.4 | 3.55 to 3.58 | 251 | 0.00 | 91.7 | 2.531 to 2.532 |
+| sf_cold | sf, 1.62 V, 5.5 V, -40 C, typical | 81.3 | 78.6 | 3.97 to 4.20 | 174 | -0.29 | 65.8 | 2.213 to 2.214 |
+| fs_hot | fs, 1.98 V, 4.5 V, 85 C, typical | 78.4 | 92.9 | 3.52 to 3.66 | 350 | 0.28 | 98.1 | 2.218 |
+| fs_cold | fs, 1.62 V, 5.5 V, -40 C, typical | 81.6 | 95.5 | 3.93 to 4.18 | 354 | -0.08 | 89.8 | 2.186 to 2.191 |
+| sf_hot | sf, 1.98 V, 4.5 V, 85 C, typical | 78.5 | 91.3 | 3.49 to 3.74 | 330 | 0.21 | 95.9 | 2.232 to 2.237 |
+| limit | | at least 45 | at least 60 | 2 to 6 | at least 100 | within 4.5 | at least 50 | 1.5 to 3.0 |
+
+The passives move the idle frequency more than the devices do. The filter-divider's time constant
+follows both its resistors and its MIM, so fast devices with high passives idle slowest and slow
+devices with low passives fastest. The op-amp's M1 at sf_cold is the input-stage device with the
+least margin. The tone, offset, start-up, burst, receive and sleep benches do not run at the
+crossings.
 
 ## Planted faults
 
 | fault | configuration | caught by |
 |---|---|---|
-| tests/faults/opamp_narrow_input.patch: op-amp input M2 at 40 um against 48 um for M1 | gisod.toml | opamp_offset |
-| tests/faults/fbdiv_pole_cap_half.patch: the filter-divider's pole capacitor at half its area | gisod.toml | idle_freq |
-| tests/faults/keep_legs_swapped.patch: the keeper's two legs drawn the wrong way round, so it rests SW near 2.16 V at tt | gisod.toml | burst_ring |
+| tests/faults/opamp_narrow_input.patch: op-amp input M2 at 40 um against 48 um for M1 | gisod.toml | opamp_offset (12.0, 10.6 and 13.4 mV) |
+| tests/faults/fbdiv_pole_cap_half.patch: the filter-divider's pole capacitor at half its area | gisod.toml | idle_freq (3.16 MHz at tt, 3.92 MHz at ff_hot) |
+| tests/faults/keep_legs_swapped.patch: the keeper's two legs drawn the wrong way round | gisod.toml | rx_rest (0.34, 0.29 and 0.38 V) |
 | tests/faults/seq_ready_with_en.patch: READY raised with EN instead of after the settling count | gisod.toml | logic_bench |
 | tests/faults/comp_cross_load_one_branch.patch: a cross-coupled load of the drawn comparator wired as a second diode | core.toml | LVS |
 
-All four were caught in the run above. With the pole-capacitor fault, a run by hand at tt read the
-idle frequency at 3.074 MHz and the model at 3.026 MHz against 3.072 MHz on the transistors, so the
-fault moves the model's figure with the circuit's (design notes).
+All five were caught in the run above, with the figures shown at tt, ss_cold and ff_hot where a row
+reads one. The keeper fault rests each switched node about 0.3 V from VDDH/2, so the receive bench's
+rest level catches it in three short runs. With the pole-capacitor fault, a run by hand at tt, made
+before the pole capacitor grew to 11.4 pF, read the idle frequency at 3.074 MHz and the model at
+3.026 MHz against 3.072 MHz on the transistors, so the fault moves the model's figure with the
+circuit's (design notes).
 
 ## Run time
 
-The whole of .ci/run on a clean clone of commit 17d2c73 took 141 CPU-minutes (8351 s user and 108 s
-system, /usr/bin/time) and 28.7 minutes of wall time on 8 cores, against a budget of 240 CPU-minutes.
-This includes the builds (the OpenROAD flow takes about 2.3 CPU-minutes), the tests and the five
-planted faults (613 s of wall time in gisod.toml, most of it the keeper fault, which reruns the
-burst bench's twelve runs). The run of commit 7baa1fd took 126 CPU-minutes. The burst bench and the
-longer startup bench add about 22 CPU-minutes, the keeper fault about 19, and the receive and sleep
-benches under one. Every phase with EN low runs as its own transient with a step of up to 100 ns, so
-a millisecond of precharge or gap costs about 20 CPU-seconds, and the switching phases keep their
-1 ns step. Per bench, from each run folder's wall time (tools/run_times.py):
+The whole of .ci/run on a clean clone of commit 0eeb78a took 224 CPU-minutes (13277 s user and
+154 s system, /usr/bin/time) and 65 minutes of wall time, run alone on an 8-core machine (Intel Xeon
+Processor at 2.00 GHz, KVM), against a budget of 200 CPU-minutes. It stays over the budget and is
+listed in signoff/pending as ci_time, after three recorded attempts (design notes, "CI over 200
+CPU-minutes on a 2.0 GHz machine"). The builds (the OpenROAD flow among them), the tests and the four
+planted faults of gisod.toml (383 s of wall time) are included. Every ngspice run takes one thread,
+and CI runs at most four at once (`signoff run -j`, the core count up to four). Per bench, from each
+run folder's wall time (tools/run_times.py), so with one thread a run the sums estimate the CPU
+time:
 
 | bench | runs | least (s) | most (s) | minutes |
 |---|---|---|---|---|
-| offset | 60 | 32 | 67 | 45.2 |
-| burst | 12 | 69 | 122 | 19.8 |
-| tone | 3 | 310 | 347 | 16.5 |
-| startup | 4 | 127 | 177 | 10.6 |
-| idle | 4 | 94 | 125 | 7.4 |
-| model | 3 | 56 | 64 | 3.0 |
-| comparator (core.toml) | 3 | 33 | 77 | 2.9 |
-| comparator (gisod.toml) | 3 | 49 | 57 | 2.7 |
-| driver | 6 | 12 | 15 | 1.3 |
-| logic | 1 | 41 | 41 | 0.7 |
-| driver_core | 3 | 11 | 12 | 0.6 |
-| receive | 3 | 8 | 11 | 0.5 |
-| opamp, divider, stability, headroom | 124 | 0 | 2 | 0.5 |
-| sleep | 3 | 3 | 3 | 0.1 |
-| flow (reads the reports of `make flow`) | 1 | 0 | 0 | 0.0 |
-| faults: keep_legs_swapped (burst), fbdiv_pole_cap_half (idle), seq_ready_with_en (logic), opamp_narrow_input (opamp) | 76 | 0 | 134 | 25.5 |
+| offset | 60 | 37 | 75 | 55.6 |
+| burst | 12 | 146 | 231 | 40.5 |
+| tone | 3 | 554 | 729 | 31.6 |
+| startup | 4 | 368 | 441 | 27.1 |
+| idle | 8 | 72 | 127 | 13.0 |
+| model | 3 | 165 | 177 | 8.5 |
+| idle (crossed.toml) | 7 | 51 | 66 | 6.8 |
+| comparator (crossed.toml) | 7 | 41 | 68 | 5.9 |
+| driver | 12 | 23 | 32 | 5.6 |
+| comparator (core.toml) | 3 | 47 | 79 | 3.3 |
+| driver (crossed.toml) | 7 | 26 | 28 | 3.1 |
+| comparator (gisod.toml) | 3 | 43 | 71 | 2.7 |
+| logic | 1 | 83 | 83 | 1.4 |
+| driver_core (core.toml) | 3 | 18 | 23 | 1.0 |
+| receive | 3 | 15 | 16 | 0.8 |
+| opamp, divider, stability, headroom (gisod.toml and crossed.toml) | 150 | 0 | 5 | 2.4 |
+| sleep | 3 | 4 | 7 | 0.2 |
+| flow (reads the reports of `make flow`) | 1 | 1 | 1 | 0.0 |
 
-The offset row is still the largest term. Its runs read 32 to 67 s here against 49 to 88 s in the
-run of 7baa1fd, over the same 9 us. The table reads each run's wall time, which depends on what ran
-beside it on the 8 cores, so its sums estimate the CPU time and only the whole run's figure above is
-measured.
+The whole-driver benches (offset, burst, tone, startup, idle and the model bench's transistor run)
+take about four fifths of the time, at about 10 CPU-seconds per simulated microsecond of switching.
+Each phase with EN low in the startup and burst benches runs as its own transient with a step of up
+to 100 ns, so a millisecond of precharge or gap costs about 40 CPU-seconds (about 10 CPU-minutes
+over both benches), and the switching phases keep their 1 ns step. The comparator bench spends about
+40 of its 50 s in its two 50 uV DC sweeps, because with the extracted bias every sweep point falls
+back to gmin stepping (design notes).
 
 ## Testbenches
 
@@ -296,7 +326,7 @@ make                # netlists every xschem leaf cell into build/xschem
 make layout         # builds the drawn cells into build/layout with Magic
 make extract        # extracts them with their fingers merged, into build/extracted_merged
 make layout-png     # redraws the layout plots in doc/
-make offset-record  # 200 mismatch samples of the op-amp and divider benches, into doc/offset_record.md
+make offset-record  # 200 mismatch samples of the op-amp and divider benches, into doc/offset_record.md (REPORT=a run's report.json)
 make model          # compiles the Verilog-A model of one half with OpenVAF into build/model
 make flow           # runs the stock OpenROAD flow on gisod_seq (sky130hd, 50 MHz) into build/flow
 make hd3-sweep      # the model's HD3 from 35 to 150 kHz at three corners, into doc/hd3_sweep.md and .png
@@ -306,9 +336,9 @@ make schematic-png  # images of the eight schematics into doc/schematics (xschem
 make netlist-compare # each schematic's netlist against the branch point's, device by device
 ```
 
-`signoff run signoff/core.toml` signs off the drawn core and `signoff run signoff/gisod.toml` every
-row of the specification at every corner (`make signoff` builds what it needs first). CI (.ci/run)
-runs both.
+`signoff run signoff/core.toml` signs off the drawn core, `signoff run signoff/gisod.toml` every
+row of the specification at every corner, and `signoff run signoff/crossed.toml` the blocks at the
+crossings of the ranges (`make signoff` builds what they need first). CI (.ci/run) runs all three.
 
 ## Ports
 

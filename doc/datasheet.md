@@ -10,11 +10,13 @@ input moves its duty cycle. Between bursts a keeper in each half holds its switc
 so every burst starts from a centred filter. The sequencer gisod_seq orders the bench currents, the
 integrator reset, the enable and READY from a transmit request and a sleep request.
 
-Every figure below comes from the clean-clone CI run of commit 17d2c73 (`.ci/run`, `signoff run` on
-signoff/gisod.toml and signoff/core.toml), unless it names another run. Each is marked by its source:
+Every figure below comes from the clean-clone CI run of commit 0eeb78a (`.ci/run`, `signoff run` on
+signoff/gisod.toml, signoff/core.toml and signoff/crossed.toml), unless it names another run. Each
+is marked by its source:
 
 - **extracted**: the comparator, driver and bias from their drawn layouts (capacitance only), the
-  op-amp, bridge, XREF divider, filter-divider and keeper from their schematics;
+  op-amp, bridge, XREF divider, filter-divider and keeper from their schematics, with the estimated
+  wiring of the nets between the blocks;
 - **layout**: a drawn cell alone, from its extraction;
 - **schematic**: schematics only;
 - **model**: the Verilog-A model of one half, with parameters from that corner's block benches;
@@ -71,8 +73,8 @@ extracted):
 | corner | VCM sinks from the XREF divider (uA) | each DAC output sinks (uA) | VCM sinks in all (uA) |
 |---|---|---|---|
 | tt | 13.7 | 8.86 | 31.5 |
-| ss_cold | 10.7 | 6.79 | 24.2 |
-| ff_hot | 17.8 | 11.53 | 40.8 |
+| ss_cold | 10.7 | 6.80 | 24.3 |
+| ff_hot | 17.8 | 11.55 | 40.8 |
 
 Both currents follow XREF - VCM, which is VDDH/12 - VCM/6 and so grows with VDDH. In sleep VCM
 sources about 4 uA into the divider's lower leg instead.
@@ -86,7 +88,7 @@ sources about 4 uA into the divider's lower leg instead.
 | temperature | -40 to 85 C |
 | input | 0.6 V peak differential, 0.9 V common mode, 1 kohm source per side |
 | load | 100 ohm between LOADP and LOADN behind 37.5 uH (0.79 ohm) and 7.5 nF to ground per side |
-| bias | 10 uA into each IREF while transmitting or receiving, off in sleep |
+| bias | 10 uA ± 20% (8 to 12 uA) into each IREF while transmitting or receiving, off in sleep |
 
 The corners are tt (1.8 V, VDDH 5.0 V, 27 C), ss_cold (1.62 V, 4.5 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, resistors and capacitors low).
@@ -95,55 +97,77 @@ capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, resistors and capacitors low).
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.984 | 3.035 | 2.944 | extracted |
-| closed-loop gain (V/V) | 4.85 to 5.15 | 4.974 | 5.058 | 4.907 | extracted |
-| HD3 at the load, 100 kHz, five tone periods (dBc) | -45 at tt, -40 | -56.1 | -49.9 | -59.9 | extracted |
-| idle limit-cycle frequency (MHz) | 1.5 to 3.0 | 2.160 | 1.730 | 2.666 to 2.669 | extracted |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | 26.8 | 24.1 | -29.4 | extracted |
-| offset sigma, 20 samples (mV) | | 8.9 | 8.0 | 9.7 | extracted |
-| efficiency at 45 mW (%) | at least 70 at tt | 85.8 | 87.9 | 83.1 | extracted |
-| idle power, both halves (mW) | at most 15 at tt | 3.36 | 2.57 | 4.48 | extracted |
-| non-overlap, each edge (ns) | 2 to 6 | 3.78 to 3.97 | 4.03 to 4.29 | 3.57 to 3.68 | extracted |
-| driver skew (ns) | under 0.5 (stretch) | 0.105 | 0.109 | 0.121 | extracted |
-| integrator phase margin (deg) | at least 45 | 61.3 | 60.0 | 54.3 | schematic |
-| integrator unity loop-gain frequency (MHz) | at least 60 | 85.7 | 94.1 | 86.1 | schematic |
-| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 2.51 | -2.44 | 2.63 | schematic |
+| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.995 | 3.051 | 2.951 | extracted |
+| closed-loop gain (V/V) | 4.85 to 5.15 | 4.992 | 5.085 | 4.918 | extracted |
+| HD3 at the load, 100 kHz, five tone periods (dBc) | -45 at tt, -40 | -56.7 | -50.8 | -61.8 | extracted |
+| idle limit-cycle frequency (MHz) | 1.5 to 3.0 | 2.239 to 2.241 | 1.778 | 2.794 | extracted |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -21.5 | -20.4 | -22.7 | extracted |
+| offset sigma, 20 samples (mV) | | 6.7 | 6.4 | 7.1 | extracted |
+| efficiency at 45 mW (%) | at least 70 at tt | 85.7 | 87.9 | 83.1 | extracted |
+| idle power, both halves (mW) | at most 15 at tt | 3.34 | 2.54 | 4.50 | extracted |
+| non-overlap, each edge (ns) | 2 to 6 | 3.78 to 3.85 | 4.04 to 4.16 | 3.57 to 3.58 | extracted |
+| driver skew (ns) | under 0.5 (stretch) | 0.118 | 0.116 | 0.133 | extracted |
+| integrator phase margin (deg) | at least 45 | 80.9 | 88.9 | 73.5 | schematic |
+| integrator unity loop-gain frequency (MHz) | at least 60 | 98.3 | 105.1 | 95.9 | schematic |
+| op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 2.75 | 2.52 | 3.02 | schematic |
 | filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | 0.116 | 0.116 | schematic |
-| comparator delay on its own bench, each edge (ns) | 2.5 to 13.3 | 5.57 to 6.19 | 6.94 to 8.33 | 4.58 to 4.71 | layout |
-| driver non-overlap into the bridge gates alone (ns) | 2 to 6 | 3.71 to 3.93 | 4.03 to 4.16 | 3.43 to 3.75 | layout |
+| comparator delay on its own bench, each edge (ns) | 2.5 to 13.3 | 5.75 to 6.02 | 7.17 to 8.05 | 4.36 to 4.90 | layout |
+| driver non-overlap into the bridge gates alone (ns) | 2 to 6 | 3.58 to 3.92 | 3.89 to 4.15 | 3.32 to 3.74 | layout |
 | start-up, VDDH first and VDD first (flag) | 1 | 1 | 1 | 1 | extracted |
-| model against transistors, idle frequency (%) | at most 10 | 0.94 | 1.00 | 0.59 | model |
+| model against transistors, idle frequency (%) | at most 10 | 0.45 | 1.85 | 0.02 | model |
 
-The offset's mean is 0.2, 0.2 and -0.2 mV. Its sigma reads 8.0 to 9.7 mV, against 7.0 to 7.5 mV in
-the CI run of 7baa1fd. The keeper, the op-amp's reset path and the XREF divider's switch added devices
-to the netlists, so every sample takes different mismatch draws from the run before, and the same
-seeds make the three corners share their draws. The idle power at ss_cold and ff_hot and the
-efficiency there are printed by the benches and hold no row of their own. At ss, -40 C, VDD 1.62 V
-and VDDH 5.5 V (the level shifter's worst pair) the non-overlap reads 4.55 to 4.70 ns, the idle
-frequency 1.740 MHz, and start-up runs in both orders. The non-overlap reads 3.44 to 3.51 ns at ff,
-5.5 V, -40 C and 4.21 to 4.39 ns at ss, 4.5 V, 85 C. The input stages keep at least 77.8 mV of
-saturation margin at ss, -40 C, 1.62 V, VDDH 5.5 V. With VDDH up and VDD absent, the high-side gate
-stays within 0.1 mV of VDDH, the low-side gate under 0.1 mV, and the inductor current under 2 uA.
+The offset's mean is -1.5, -1.4 and -1.6 mV, and its sigma 6.4 to 7.1 mV against 8.0 to 9.7 mV in
+the CI run of 17d2c73. Devices were added to and taken from the netlists since (the op-amp's
+compensation, the comparator's tail), so every sample takes different mismatch draws, and the same
+seeds make the three corners share their draws. The offset record (`make offset-record`, 200 samples
+of the op-amp and the divider at each corner on the circuit of commit 0eeb78a) predicts a
+differential sigma of 7.3 to 7.9 mV, and the sigma of 20 samples scatters by about 16% about the
+true one. The idle power at ss_cold and ff_hot and the efficiency there are printed by the benches
+and hold no row of their own.
+
+The driver meets its rows over the rest of the specification's ranges:
+
+| condition | non-overlap (ns) | idle frequency (MHz) | source |
+|---|---|---|---|
+| ss, -40 C, VDD 1.62 V, VDDH 5.5 V (the level shifter's worst pair) | 4.54 to 4.56 | 1.813 to 1.817 | extracted |
+| ff, 5.5 V, -40 C | 3.41 to 3.44 | | extracted |
+| ss, 4.5 V, 85 C | 4.21 to 4.26 | | extracted |
+| IREF 8 and 12 uA at ss_cold and ff_hot | 3.17 to 4.90 | 1.752 to 2.835 | extracted |
+| IREF 8 and 12 uA at the level shifter's worst pair | 3.97 to 5.39 | | extracted |
+| seven crossings of process, supplies, temperature and passives (signoff/crossed.toml) | 3.49 to 4.20 | 2.009 to 2.532 | extracted |
+
+At the seven crossings the integrator's phase margin reads 72.6 to 81.7 degrees and its unity
+loop-gain frequency 78.6 to 123.4 MHz (schematic), and the README has the table. The op-amp's
+nulling resistor is a triode pfet whose gate a replica holds one source-gate voltage below the second
+stage's output, so the zero follows the second stage's transconductance over process, supply and
+temperature, and no poly resistor sets it (design notes, "Compensation that tracks the second
+stage"). Start-up runs in
+both orders at the level shifter's worst pair. The input stages keep at least 91.7 mV of saturation
+margin at every corner with VDDH at 4.5 and 5.5 V, and 65.8 mV at the crossings. With VDDH up and VDD
+absent, the high-side gate stays within 0.1 mV of VDDH, the low-side gate under 0.1 mV, and the
+inductor current under 2 uA.
 
 ## Modes
 
 | mode | EN | RST | bench currents | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| transmit, idle power, both halves (mW) | high | low | on | 3.36 | 2.57 | 4.48 | extracted |
-| receive, power with a remote 3 V peak on the line (mW) | low | high | on | 2.54 | 1.94 | 3.37 | extracted |
-| receive, peak current into a switched node (uA, limit 150) | low | high | on | 78.8 | 72.2 | 88.2 | extracted |
+| transmit, idle power, both halves (mW) | high | low | on | 3.34 | 2.54 | 4.50 | extracted |
+| receive, power with a remote 3 V peak on the line (mW) | low | high | on | 2.56 | 1.94 | 3.38 | extracted |
+| receive, peak current into a switched node (uA, limit 150) | low | high | on | 78.8 | 72.3 | 88.3 | extracted |
+| receive, each load's distance from VDDH/2 at rest (mV, limit 50) | low | high | on | 3.8 | 6.9 | 14.9 | extracted |
 | receive, largest load excursion beyond a rail (V, limit 0.3) | low | high | on | -1.04 | -0.79 | -1.28 | extracted |
-| sleep, power from all supplies (mW, limit 0.1) | low | high | off | 0.0038 | 0.0035 | 0.0055 | extracted |
+| sleep, power from all supplies (mW, limit 0.1) | low | high | off | 0.0038 | 0.0035 | 0.0068 | extracted |
 | sleep, VDDH - GP and GN, worst half (V, limit 0.3) | low | high | off | under 1e-8 | under 1e-8 | 3.3e-7 | extracted |
-| burst start, load common-mode ring after READY, worst case (V, limit 0.25) | rising | falling | on | 0.118 | 0.148 | 0.099 | extracted |
-| burst start, peak inductor current from EN, worst case (mA, limit 45) | rising | falling | on | 8.34 | 9.53 | 7.33 | extracted |
+| burst start, load common-mode ring after READY, worst case (V, limit 0.25) | rising | falling | on | 0.116 | 0.145 | 0.089 | extracted |
+| burst start, peak inductor current from EN, worst case (mA, limit 45) | rising | falling | on | 8.12 | 9.30 | 6.95 | extracted |
 
 A negative excursion means the loads stay inside the rails by that much. In receive the keeper holds
 each switched node at VDDH/2 through about 21 kohm, so a remote transmitter of 3 V peak drives under
 90 uA into each pin and the loads stay 0.79 V or more inside the rails. The comparator then toggles
 twice in each period of the remote signal, because the signal reaches Y through the reset path, and
-that costs about 0.09 mW at tt: the receive deck of this run, rerun by hand with the remote EMF at
-zero, reads 2.454 mW. The keepers' legs (39.7 and 46.2 kohm at tt, model bench) carry about 0.6 mW of it. In sleep the keepers, the
+that costs about 0.09 mW at tt: the receive deck of the CI run of 17d2c73, rerun by hand with the
+remote EMF at zero, read 2.454 mW against 2.54 mW. The keepers' legs (39.7 and 46.2 kohm at tt, model
+bench) carry about 0.6 mW of the receive power. In sleep the keepers, the
 comparators (their supply switched off and held at VSS) and the XREF divider are off, and what is
 left is leakage and the 4 uA that VCM sources.
 
@@ -160,20 +184,20 @@ few millivolts of the level it holds.
 
 | start | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| power-up, VDDH first and VDD first: load level at the end of the precharge, from VDDH/2 (mV) | 5.8 | 3.6 | 15.8 |
-| power-up: load common-mode ring after READY (V) | 0.116 to 0.117 | 0.145 | 0.096 |
+| power-up, VDDH first and VDD first: load level at the end of the precharge, from VDDH/2 (mV) | 5.7 | 3.6 | 15.7 |
+| power-up: load common-mode ring after READY (V) | 0.111 | 0.141 | 0.088 |
 | receive state: load common mode at EN, from VDDH/2 (mV) | 3.8 | 6.9 | 14.9 |
-| receive state: ring after READY (V) | 0.117 | 0.148 | 0.096 |
-| sleep, through the precharge: ring after READY (V) | 0.116 | 0.146 | 0.096 |
-| 10 us TX_EN gap, through the holdoff: ring after READY (V) | 0.116 | 0.143 | 0.099 |
-| 1 ms gap: ring after READY (V) | 0.118 | 0.148 | 0.096 |
+| receive state: ring after READY (V) | 0.111 | 0.144 | 0.088 |
+| sleep, through the precharge: ring after READY (V) | 0.110 | 0.142 | 0.088 |
+| 10 us TX_EN gap, through the holdoff: ring after READY (V) | 0.116 | 0.136 | 0.088 |
+| 1 ms gap: ring after READY (V) | 0.111 | 0.145 | 0.089 |
 
 These come from the startup and burst benches (extracted). Both benches run each phase with EN low
 as its own transient and hand its end state to the next. One continuous run of the 10 us gap case at
-tt with a 1 ns step throughout (by hand, outside CI) read the same ring within 1 mV. At the level
-shifter's worst pair (ss, -40 C, 1.62 V, VDDH 5.5 V) the ring after power-up reads 0.167 V and the
-inductor current 11.3 mA. In every case the loads stay more than 2 V inside the rails and the
-inductors carry under 12 mA. What remains of the ring is mostly the carrier itself: without mismatch
+tt with a 1 ns step throughout (by hand on the circuit of commit 17d2c73, outside CI) read the same
+ring within 1 mV. At the level shifter's worst pair (ss, -40 C, 1.62 V, VDDH 5.5 V) the ring after
+power-up reads 0.158 V and the inductor current 10.8 mA. In every case the loads stay more than 2 V
+inside the rails and the inductors carry under 11 mA. What remains of the ring is mostly the carrier itself: without mismatch
 both halves switch in step, so their ripple on the loads is common mode, -0.12 to +0.07 V about
 VDDH/2 at tt in the settled idle run made for the plots below (extracted).
 
@@ -193,48 +217,47 @@ each block at the corner and feeds the same parameters to the analysis and to th
 
 | corner | tau_g (ns) | loop delay (ns) | op-amp GBW in the model (MHz) | on-resistance, high / low (ohm) |
 |---|---|---|---|---|
-| tt | 387.4 | 10.65 | 66.9 | 3.06 / 3.21 |
-| ss_cold | 465.1 | 13.92 | 64.1 | 2.80 / 2.81 |
-| ff_hot | 310.1 | 8.20 | 69.3 | 3.20 / 3.54 |
+| tt | 411.1 | 10.14 | 131.0 | 3.06 / 3.21 |
+| ss_cold | 492.6 | 13.26 | 123.4 | 2.80 / 2.81 |
+| ff_hot | 329.5 | 7.80 | 138.3 | 3.20 / 3.54 |
 
-The loop delay is the soft-edge delay of the driver path in idle (8.0, 10.3 and 6.3 ns) plus the lag
-of the filter-divider and op-amp from SW to Y near the carrier (2.7, 3.6 and 1.9 ns). The hard-edge
-delay, with current pushed against each edge as after a start, reads 11.6, 14.2 and 9.7 ns.
+The loop delay is the soft-edge delay of the driver path in idle (7.9, 10.1 and 6.2 ns) plus the lag
+of the filter-divider and op-amp from SW to Y near the carrier (2.3, 3.2 and 1.6 ns). The hard-edge
+delay, with current pushed against each edge as after a start, reads 11.4, 13.9 and 9.5 ns.
 
 | corner | idle, DF (MHz) | idle, model (MHz) | idle, transistors (MHz) | HD3 at 100 kHz, DF (dBc) | HD3, model (dBc) | HD3, transistors (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 2.227 | 2.141 | 2.160 | -61.6 | -57.3 | -56.1 |
-| ss_cold | 1.812 | 1.750 | 1.730 | -57.7 | -51.2 | -49.9 |
-| ff_hot | 2.774 | 2.660 | 2.666 to 2.669 | -65.1 | -64.0 | -59.9 |
+| tt | 2.319 | 2.231 | 2.239 to 2.241 | -62.8 | -58.5 | -56.7 |
+| ss_cold | 1.870 | 1.811 | 1.778 | -58.8 | -52.2 | -50.8 |
+| ff_hot | 2.918 | 2.795 | 2.794 | -66.5 | -65.6 | -61.8 |
 
 The transistor idle frequency is the idle bench's (extracted). The model's HD3 comes from the HD3
-sweep record (`make hd3-sweep`, rerun on the model of commit 17d2c73), and the transistors' from the
-tone bench. The analysis reads 3 to 5% above the transistors in frequency. It holds the carrier at
-its idle value over the tone, and its HD3 reads 5 to 8 dB below the transistors', with the model
-between the two at every corner.
+sweep record (`make hd3-sweep`, rerun on the model of commit 0eeb78a), and the transistors' from the
+tone bench. The analysis reads 3.5 to 5.2% above the transistors in frequency. It holds the carrier at
+its idle value over the tone, and its HD3 reads 4.7 to 8.0 dB below the transistors'. The model lies between the two at every corner.
 
 ![HD3 against tone frequency, model](hd3_sweep.png)
 
-Across 35 to 150 kHz the model stays under the limits at every corner. The worst points are -54.6 dBc
-at tt and -46.6 dBc at ss_cold, both at 150 kHz (the HD3 sweep record has the table).
+Across 35 to 150 kHz the model stays under the limits at every corner. The worst points are -54.1 dBc
+at tt and -47.1 dBc at ss_cold, both at 150 kHz (the HD3 sweep record has the table).
 
 ## Waveforms and spectrum
 
 ![Idle waveforms at tt](idle_waveforms.png)
 
 The idle plot shows a few carrier periods of both switched nodes and of the load at tt (idle bench,
-extracted, a run made for the plots by `make plots` on the circuit of commit 17d2c73). Without
-mismatch the two halves switch in step, so the differential ripple at the load is zero (see
+extracted, a run made for the plots by `make plots` on the circuit of commit 0eeb78a). Without
+mismatch the two halves switch in step, so the differential ripple at the load stays under 6 mV (see
 Differential carrier under mismatch for the samples with mismatch).
 
 ![Load spectrum, 100 kHz tone at tt](tone_spectrum.png)
 
 The spectrum of the differential load voltage for the 100 kHz tone at tt (tone bench, extracted, the
-same plot run) shows the fundamental at 2.984 V peak and HD3 at -56.1 dBc.
+same plot run) shows the fundamental at 2.995 V peak and HD3 at -56.7 dBc.
 
 ![Offset samples at each corner](offset_samples.png)
 
-The offset plot shows the 20 samples of each corner of the CI run of 17d2c73 (extracted).
+The offset plot shows the 20 samples of each corner of the CI run of 0eeb78a (extracted).
 
 ## Schematics and drawn core
 
@@ -251,7 +274,7 @@ Each leaf cell is an xschem schematic with the reason for each size beside its d
 ![gisod_keep](schematics/gisod_keep.png)
 
 The comparator, driver and bias are drawn in Magic (images by `make layout-png`). Their areas are
-1818, 5107 and 373 um2, with 235, 562 and 46 fF of extracted wiring capacitance.
+1797, 5107 and 373 um2, with 211, 562 and 46 fF of extracted wiring capacitance.
 
 ![gisod_comp layout](gisod_comp_layout.png)
 ![gisod_drv layout](gisod_drv_layout.png)
@@ -279,7 +302,7 @@ of the holdoff. A TX_EN that rises during the precharge or the holdoff waits for
 Firmware starts the DAC on READY. The count covers the loop's own start-up, which the model puts at
 1.8 us at typical and 2.2 us with the slow corner's spreads (Sequencer note, Counts). In every burst
 case on the transistors the loop runs in the last 5 us after READY, and the load common mode lies
-within 0.17 V of VDDH/2 after READY (Burst start).
+within 0.16 V of VDDH/2 after READY (Burst start).
 
 ### Common-mode ring
 
@@ -287,7 +310,7 @@ The output filter's common mode has no load resistor, and the loop holds the swi
 stiff source, so any step of the switched nodes' average at EN rings at about 300 kHz for hundreds
 of microseconds. Without the keeper the first enable after power-up stepped the common mode from
 0 V to VDDH/2, and the loads swung 3.3 V at tt (start-up bench of the CI run of 7baa1fd). The keeper
-and the sequencer's counts now start every burst within 16 mV of VDDH/2, and the
+and the sequencer's counts now start every burst within 17 mV of VDDH/2, and the
 ring after READY is what the carrier itself leaves on the loads (Burst start). Do not drive EN
 directly without the counts: a burst that starts from a discharged filter rings as before.
 
@@ -295,7 +318,7 @@ directly without the counts: a burst that starts from a discharged filter rings 
 
 The driver is only a transmitter, so the modem's receive slot is either mode with EN low. In receive
 (bench currents on) the next burst can start at once, with READY 10.24 us after EN, and the driver
-draws 2.5 mW at tt. In sleep (SLEEP high, BIAS_EN low) it draws under 6 uW at every corner, and the
+draws 2.6 mW at tt. In sleep (SLEEP high, BIAS_EN low) it draws under 7 uW at every corner, and the
 next burst waits for the 1.0 ms precharge. The keeper loads the line with about 21 kohm a side in
 receive, and not at all in sleep, where each switched node sees only the filter-divider's 148 kohm
 towards the DAC through the input resistor.
@@ -305,28 +328,25 @@ towards the DAC through the input resistor.
 The two halves run free. Without mismatch they switch in step, so the carrier cancels across the line
 (idle plot above). With mismatch their frequencies differ by a few percent and the carriers beat at
 the load. The offset bench prints the differential carrier (peak to peak across the line over its
-6 us window) for each of its 20 samples at each corner:
+2 us window) for each of its 20 samples at each corner:
 
 | corner | least (mV) | mean (mV) | most (mV) |
 |---|---|---|---|
-| tt | 44 | 157 | 238 |
-| ss_cold | 25 | 225 | 336 |
-| ff_hot | 47 | 124 | 172 |
+| tt | 23 | 113 | 220 |
+| ss_cold | 31 | 151 | 306 |
+| ff_hot | 19 | 89 | 156 |
 
 This is the ripple across the line itself, after the 300 kHz filter, near the carrier frequency.
 Locking the halves in phase would leave the carrier as common mode, and is not built.
 
 ## Not met and not built
 
-- The integrator's phase margin reads 43.1 degrees at ff, 85 C, 1.98 V, VDDH 5.5 V with resistors and
-  capacitors high, and 39.0 degrees with resistors high and capacitors low, against 45. This corner
-  crossing lies inside the specification's ranges but outside the three signed-off corners. Three
-  attempts at the op-amp's compensation left it open (design notes, "Phase margin at fast transistors
-  with high-sheet resistors"). It is listed in signoff/pending.
-- The crossed corners were run once by hand (Crossed corners note), not in CI, and not on the keeper,
-  the receive or the sleep benches.
-- The bench current's tolerance (8 to 12 uA) is not run.
 - Only the comparator, driver and bias are drawn. The op-amp, bridge, XREF divider, filter-divider
-  and keeper are simulated from their schematics.
-- The tone, offset and start-up benches did not run at the crossed corners.
+  and keeper are simulated from their schematics with estimated wire loads on the nets between the
+  blocks.
+- The crossings of the ranges (signoff/crossed.toml) run the stability, driver, comparator, op-amp,
+  headroom and idle benches. The tone, offset, start-up, burst, receive and sleep benches run at the
+  three locked corners and the rows' own points only.
+- The bench current's tolerance (8 and 12 uA) is run on the driver and idle benches at ss_cold and
+  ff_hot, and not on the comparator, stability, tone or offset benches.
 - The halves are not locked in phase (Differential carrier under mismatch).

@@ -827,3 +827,53 @@ are now labelled in the driver's layout, and the sleep bench sets them by .nodes
 receive leaves (LA low, LB at VDDH, read from the receive bench's operating point at ss_cold). Sleep
 then reads 3.5, 3.8 and 6.8 uW at ss_cold, tt and ff_hot. At ff_hot the operating point settles with
 the latch the other way round, which draws no current either.
+
+## Two threads in every ngspice run
+The ngspice on this machine is built with OpenMP, and without `set num_threads` it runs two threads
+in every analysis, whatever OMP_NUM_THREADS says. On the tt offset deck of sample 1 from the CI run
+of 7ca7c35, cut to 2 us and run alone by hand, two threads took 32.1 s of CPU and 17.0 s of wall
+time, and one thread 23.0 s of CPU and 23.5 s of wall time, with the same 12297 iterations. CI ran
+four simulations at once, so it kept all 8 cores busy and paid about 40% more CPU time for the
+second threads. Only the receive, sleep and sequencer decks set one thread. Every deck now sets
+`num_threads=1` at the top of its control block. With one thread a run, four copies of a 0.5 us cut
+of that deck side by side took 4% more CPU time each than one alone, and eight took 17% more, so CI
+keeps at most four at once.
+
+In CI the change saved less than on the lone run. The clean-clone CI run of 0eeb78a took 224
+CPU-minutes against 238 for 7ca7c35, with the offset and tone cuts of 00c173d in between, and its
+runs took about the same wall time each as those of 7ca7c35. With four runs on 8 cores, the second
+threads had found few idle cores to spin on.
+
+## CI over 200 CPU-minutes on a 2.0 GHz machine
+The budget is 200 CPU-minutes for the whole of .ci/run. On the 8-core machine used here (Intel Xeon
+Processor at 2.00 GHz, KVM), a clean clone's CI of 01a6012 took 316 CPU-minutes run alone. Three
+attempts, each measured by /usr/bin/time on a clean clone:
+
+1. a3b7485: the offset read with both carriers taken out, which let its run fall from 9 to 4.5 us
+   (Offset read through the other half's carrier), the idle run at 12 us for the power and 7 us for
+   the frequency rows away from the locked corners (Idle power over short windows), and the keeper
+   fault aimed at the receive bench (Keeper fault caught by twelve burst runs). 266 CPU-minutes with
+   eight simulations at once.
+2. 7ca7c35: at most four simulations at once, and the comparator bench's trip read on its fine
+   sweep. 238 CPU-minutes, 71 minutes of wall time.
+3. 0eeb78a: the offset run at 4 us, the tone read after 5 us of settling instead of 10, the planted
+   faults in schematic cells rebuilding only the netlists, and one thread in every ngspice run (Two
+   threads in every ngspice run). 224 CPU-minutes, 65 minutes of wall time.
+
+What is left is mostly the whole driver switching at its 1 ns step, about 10 CPU-seconds per
+simulated microsecond: the 60 offset runs (56 CPU-minutes), the twelve burst runs (41), the three
+tone runs (32), the four start-up runs (27), the idle runs (20 over gisod.toml and crossed.toml) and
+the model bench's transistor run (9). Their lengths are set by the specification's five tone
+periods, the sequencer's READY count and the 5 us after it, and the offset's agreement with its long
+reading. Two smaller terms can still go: the comparator bench's DC sweeps (Comparator DC sweeps on
+gmin stepping), about 9 CPU-minutes over its 13 runs, and the phases with EN low, about 10
+CPU-minutes. The row stays open in signoff/pending as ci_time.
+
+## Comparator DC sweeps on gmin stepping
+The comparator bench takes about 50 s at tt, and 40 s of it go to its two DC sweeps of 200 points
+each. On the bench of the CI run of 0eeb78a at tt (runs by hand), every point of the sweep started
+ngspice's dynamic gmin stepping, at about 300 iterations a point. With the bias's NB and NC held by
+voltage sources at their operating point the same 41 points took 1015 iterations, and with the
+bias's schematic in place of its extraction 451, with no gmin stepping. Raising itl2 to 1000 did not
+help, so Newton's method does not converge from the last point with the extracted bias in the
+circuit. The cause inside the extracted bias is not found yet, and the bench is unchanged.

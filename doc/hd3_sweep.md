@@ -1,6 +1,6 @@
 # HD3 sweep on the model
 
-Made by `make hd3-sweep` (tools/hd3_sweep.py), which characterises the blocks at each corner with `signoff sim signoff/gisod.toml model --out build/signoff/hd3_sweep` and then runs two Verilog-A halves (model/gisod_half.va) with the bench LC filter and the 100 ohm line. The DAC drives 0.6 V peak differential at every tone, and HD3 is read at the load over five tone periods after 10 us, as on the tone bench. Every figure here comes from the model or from the describing function, except the transistor idle frequency, which is the model bench's short idle run on the schematic with the extracted core.
+Made by `make hd3-sweep` (tools/hd3_sweep.py), which characterises the blocks at each corner with `signoff sim signoff/gisod.toml model --out build/signoff/hd3_sweep` and then runs two Verilog-A halves (model/gisod_half.va) with the bench LC filter and the 100 ohm line. The DAC drives 0.6 V peak differential at every tone, and HD3 is read at the load over five tone periods after 10 us of settling (the tone bench on the transistors settles for 5 us). Every figure here comes from the model or from the describing function, except the transistor idle frequency, which is the model bench's short idle run on the schematic with the extracted core.
 
 A point above the specification's limit (-45 dBc at tt, -40 dBc at the other corners) is marked **over**.
 
@@ -10,27 +10,27 @@ The describing-function (DF) figures use the same parameters. The idle frequency
 
 | corner | model idle (MHz) | transistor idle (MHz) | error (%) | DF idle (MHz) | model HD3 at 100 kHz (dBc) | DF HD3 at 100 kHz (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 2.141 | 2.161 | 0.94 | 2.227 | -57.3 | -61.6 |
-| ss_cold | 1.750 | 1.733 | 1.00 | 1.812 | -51.2 | -57.7 |
-| ff_hot | 2.660 | 2.667 | 0.59 | 2.774 | -64.0 | -65.1 |
+| tt | 2.231 | 2.240 | 0.45 | 2.319 | -58.5 | -62.8 |
+| ss_cold | 1.811 | 1.778 | 1.85 | 1.870 | -52.2 | -58.8 |
+| ff_hot | 2.795 | 2.794 | 0.02 | 2.918 | -65.6 | -66.5 |
 
 ## Sweep
 
 | tone (kHz) | tt model (dBc) | tt DF (dBc) | ss_cold model (dBc) | ss_cold DF (dBc) | ff_hot model (dBc) | ff_hot DF (dBc) |
 |---|---|---|---|---|---|---|
-| 35 | -72.1 | -67.9 | -66.9 | -64.0 | -77.9 | -71.4 |
-| 50 | -67.2 | -64.9 | -61.2 | -61.1 | -72.8 | -68.5 |
-| 70 | -62.2 | -62.7 | -56.1 | -58.8 | -67.7 | -66.2 |
-| 100 | -57.3 | -61.6 | -51.2 | -57.7 | -64.0 | -65.1 |
-| 125 | -55.3 | -61.9 | -49.2 | -58.0 | -62.9 | -65.4 |
-| 150 | -54.6 | -62.6 | -46.6 | -58.8 | -60.4 | -66.2 |
+| 35 | -73.9 | -69.0 | -67.0 | -65.1 | -78.7 | -72.8 |
+| 50 | -68.0 | -66.1 | -62.0 | -62.1 | -74.0 | -69.9 |
+| 70 | -63.2 | -63.9 | -56.8 | -59.9 | -69.0 | -67.6 |
+| 100 | -58.5 | -62.8 | -52.2 | -58.8 | -65.6 | -66.5 |
+| 125 | -56.2 | -63.1 | -48.8 | -59.1 | -63.6 | -66.8 |
+| 150 | -54.1 | -63.8 | -47.1 | -59.8 | -60.8 | -67.5 |
 
 ## Parameters
 
 | corner | tau_g (ns) | loop delay (ns) | op-amp GBW (MHz) | load at 100 kHz (V peak differential) | gain at 100 kHz |
 |---|---|---|---|---|---|
-| tt | 387.4 | 10.65 | 66.9 | 2.978 | 4.964 |
-| ss_cold | 465.1 | 13.92 | 64.1 | 3.020 | 5.033 |
-| ff_hot | 310.1 | 8.20 | 69.3 | 2.943 | 4.904 |
+| tt | 411.1 | 10.14 | 131.0 | 2.988 | 4.980 |
+| ss_cold | 492.6 | 13.26 | 123.4 | 3.033 | 5.055 |
+| ff_hot | 329.5 | 7.80 | 138.3 | 2.949 | 4.914 |
 
 Points over the limit: none.
