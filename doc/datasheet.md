@@ -125,7 +125,7 @@ differential sigma of 7.3 to 7.9 mV, and the sigma of 20 samples scatters by abo
 true one. The idle power at ss_cold and ff_hot and the efficiency there are printed by the benches
 and hold no row of their own.
 
-The driver meets its rows over the rest of the specification's ranges:
+Away from the three corners the dead time and the idle frequency read:
 
 | condition | non-overlap (ns) | idle frequency (MHz) | source |
 |---|---|---|---|
@@ -138,14 +138,13 @@ The driver meets its rows over the rest of the specification's ranges:
 
 At the seven crossings the integrator's phase margin reads 72.6 to 81.7 degrees and its unity
 loop-gain frequency 78.6 to 123.4 MHz (schematic), and the README has the table. The op-amp's
-nulling resistor is a triode pfet whose gate a replica holds one source-gate voltage below the second
-stage's output, so the zero follows the second stage's transconductance over process, supply and
-temperature, and no poly resistor sets it (design notes, "Compensation that tracks the second
-stage"). Start-up runs in
-both orders at the level shifter's worst pair. The input stages keep at least 91.7 mV of saturation
-margin at every corner with VDDH at 4.5 and 5.5 V, and 65.8 mV at the crossings. With VDDH up and VDD
-absent, the high-side gate stays within 0.1 mV of VDDH, the low-side gate under 0.1 mV, and the
-inductor current under 2 uA.
+nulling resistor is a triode pfet whose gate a replica holds one source-gate voltage below the
+second stage's output, so the zero follows the second stage's transconductance over process, supply
+and temperature, and no poly resistor sets it (design notes, "Compensation that tracks the second
+stage"). Start-up runs in both orders at the level shifter's worst pair. The input stages keep at
+least 91.7 mV of saturation margin at every corner with VDDH at 4.5 and 5.5 V, and 65.8 mV at the
+crossings. With VDDH up and VDD absent, the high-side gate stays within 0.1 mV of VDDH, the low-side
+gate under 0.1 mV, and the inductor current under 2 uA.
 
 ## Modes
 
