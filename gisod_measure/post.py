@@ -18,6 +18,7 @@ IDLE_SETTLED_S = 2e-6  # the limit cycle has settled from the preset filter leve
 IDLE_POWER_S = 10e-6  # window of the idle power
 OFFSET_SETTLED_S = 2e-6  # the loop and the differential filter have settled to the offset
 TONE_SETTLED_S = 5e-6  # the tone's start transient has left the filter
+TONE_PERIODS = 5  # tone periods that the spectrum reads
 READY_S = 512 / 50e6  # the sequencer's settling count at its 50 MHz clock, EN high to READY high
 RUNNING_S = 5e-6  # the window after READY in which the loop must be running
 
@@ -93,7 +94,7 @@ def tone():
     waves = _load("tone.raw", ["dacp", "dacn", "loadp", "loadn", "vdd", "vddh", "ivdd", "ivddh"])
     time = waves["time"]
     start = TONE_SETTLED_S
-    periods = 5
+    periods = TONE_PERIODS
     stop = start + periods / TONE_HZ
 
     load = coherent_spectrum(time, waves["loadp"] - waves["loadn"], TONE_HZ, start, periods)

@@ -132,7 +132,7 @@ def test_missing_corner_fails(runs):
 
 
 def test_absent_report_is_said_plainly(tmp_path):
-    text = " ".join(offset_record.whole_driver(tmp_path, tmp_path / "report.json", "a missing run"))
+    text = " ".join(offset_record.whole_driver(tmp_path / "report.json", "a missing run"))
     assert "absent" in text and "no whole-driver figure" in text and "a missing run" in text
 
 

@@ -168,7 +168,7 @@ def find_offset_row(node):
     return None
 
 
-def whole_driver(root, report, name):
+def whole_driver(report, name):
     """The offset row of a sign-off report; name says which run wrote it."""
     if not report.is_file():
         return [f"No sign-off report was found ({name} is absent), so this record has no whole-driver "
@@ -185,7 +185,7 @@ def whole_driver(root, report, name):
             "", "```", json.dumps(row, indent=2)[:4000], "```"]
 
 
-def write_record(root, record, samples, path, report, report_name):
+def write_record(record, samples, path, report, report_name):
     lines = [
         "# Offset record",
         "",
@@ -234,7 +234,7 @@ def write_record(root, record, samples, path, report, report_name):
         "## Whole driver, 20 samples",
         "",
     ]
-    lines += whole_driver(root, report, report_name)
+    lines += whole_driver(report, report_name)
     lines += ["", "## Against the budget", ""]
     failures = [(corner, text) for corner in CORNERS for text in record[corner]["failures"]]
     if failures:
@@ -268,7 +268,7 @@ def main():
             for bench in ("opamp", "divider"):
                 run_bench(root, bench, args.samples, args.jobs, out / bench)
         record = corner_record(out / "opamp", out / "divider", args.samples)
-        failures = write_record(root, record, args.samples, root / args.record,
+        failures = write_record(record, args.samples, root / args.record,
                                 root / args.report, args.report_name)
     except RecordError as error:
         print(f"offset record: {error}", file=sys.stderr)

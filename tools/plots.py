@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gisod_measure import coherent_spectrum, load_vectors  # noqa: E402
-from gisod_measure.post import TONE_SETTLED_S  # noqa: E402
+from gisod_measure.post import READY_S, TONE_HZ, TONE_PERIODS, TONE_SETTLED_S  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -19,11 +19,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gisod.toml"
-TONE_HZ = 100e3
 TONE_START = TONE_SETTLED_S  # the tone bench's own window
-TONE_PERIODS = 5
 IDLE_WINDOW = 2e-6  # last part of the idle run, a few carrier periods
-READY_S = 512 / 50e6  # EN high to READY high at the sequencer's 50 MHz clock
 OFFSET_LIMIT_MV = 50.0
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SOURCE_NOTE = "gisod_comp, gisod_drv and gisod_bias extracted, other cells schematic"
