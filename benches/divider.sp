@@ -12,7 +12,7 @@ xfb sw in x y 0 gisod_fbdiv
 .control
 set num_threads=1
 op
-let ratio_typ = 5.0786
+let ratio_typ = 5.0280
 let rf_kohm = -1/i(vsw)/1000
 let rin_kohm = -1/i(vin)/1000
 let rf2_kohm = rf_kohm*v(xfb.p)

@@ -16,18 +16,18 @@ module gisod_half(VDD, VDDH, VSS, IN, XREF, IREF, EN, RST, SW);
     // FILTER-DIVIDER
     parameter real rf1 = 73.77e3 from (0:inf);         // SW to the pole node
     parameter real rf2 = 73.77e3 from (0:inf);         // pole node to the virtual ground X
-    parameter real rin = 29.05e3 from (0:inf);         // IN to X
-    parameter real cpole = 10.50e-12 from (0:inf);     // pole node to VSS
+    parameter real rin = 29.34e3 from (0:inf);         // IN to X
+    parameter real cpole = 12.40e-12 from (0:inf);     // pole node to VSS
     parameter real cint = 2.471e-12 from (0:inf);      // X to Y
 
     // OP-AMP
-    parameter real gain_db = 74.35 from (0:inf);       // DC gain
-    parameter real gbw = 66.9e6 from (0:inf);          // gain-bandwidth product, Hz
+    parameter real gain_db = 65.23 from (0:inf);       // DC gain
+    parameter real gbw = 131.0e6 from (0:inf);         // gain-bandwidth product, Hz
     parameter real out_margin = 0.1 from [0:inf);      // output swing limit from each rail
 
     // COMPARATOR, DRIVER AND BRIDGE
     parameter real comp_scale = 1e-3 from (0:inf);     // tanh input scale, V
-    parameter real delay = 10.65e-9 from (0:inf);      // effective loop delay, the delay pole's time constant
+    parameter real delay = 10.22e-9 from (0:inf);      // effective loop delay, the delay pole's time constant
     parameter real ron_high = 3.06 from (0:inf);       // high-side on-resistance
     parameter real ron_low = 3.21 from (0:inf);        // low-side on-resistance
     parameter real diode_on = 0.7 from (0:inf);        // bridge body diodes, knee voltage

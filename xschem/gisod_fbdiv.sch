@@ -57,31 +57,31 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 2100 -100 3 0 {name=R43 L=12.72 model=res_
 C {sky130_fd_pr/res_high_po_1p41.sym} 2200 -100 3 0 {name=R44 L=12.72 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2300 -100 3 0 {name=R45 L=12.72 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2400 -100 3 0 {name=R46 L=12.72 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 200 200 3 0 {name=R47 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 300 200 3 0 {name=R48 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 400 200 3 0 {name=R49 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 500 200 3 0 {name=R50 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 600 200 3 0 {name=R51 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 700 200 3 0 {name=R52 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 800 200 3 0 {name=R53 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 900 200 3 0 {name=R54 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1000 200 3 0 {name=R55 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1100 200 3 0 {name=R56 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1200 200 3 0 {name=R57 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1300 200 3 0 {name=R58 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1400 200 3 0 {name=R59 L=18.36 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {Rin: 13 units of 2.85 x 18.36 um, about 2.24 kohm, wide for matching, so Rf/Rin scatters about 0.13% sigma;
-Rf / (Rin + 1 kohm) = 147.6 / 30.06 = 4.91, which centres the typical gain near 4.98} 200 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -250 0 0 {name=C1 model=cap_mim_m3_1 W=75.5 L=75.5 MF=1 spiceprefix=X}
-T {11.4 pF with Rf1 || Rf2
-= 36.9 kohm gives 424 ns, which
-holds ff_hot near 2.8 MHz with
-the tracking compensation's
-shorter op-amp lag} -560 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 200 200 3 0 {name=R47 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 300 200 3 0 {name=R48 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 200 3 0 {name=R49 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 500 200 3 0 {name=R50 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 600 200 3 0 {name=R51 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 700 200 3 0 {name=R52 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 200 3 0 {name=R53 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 200 3 0 {name=R54 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 200 3 0 {name=R55 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1100 200 3 0 {name=R56 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 200 3 0 {name=R57 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1300 200 3 0 {name=R58 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1400 200 3 0 {name=R59 L=18.56 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {Rin: 13 units of 2.85 x 18.56 um, about 2.26 kohm, wide for matching, so Rf/Rin scatters about 0.13% sigma;
+Rf / (Rin + 1 kohm) = 147.5 / 30.34 = 4.86, which the pole lifts by 3 to 6% at 100 kHz, so the gain sits mid-window at ss_cold and ff_hot} 200 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -250 0 0 {name=C1 model=cap_mim_m3_1 W=79.9 L=79.9 MF=1 spiceprefix=X}
+T {12.8 pF with Rf1 || Rf2
+= 36.9 kohm gives 472 ns, which
+centres the idle window between
+ff at -40 C with 12 uA (2.92 MHz)
+and ss at 85 C with 8 uA (1.56 MHz)} -560 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 200 3 0 {name=C2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 T {Cint 2.5 pF, see note} 2540 280 0 0 0.3 0.3 {}
-T {Cint sets the ramp at Y. The first harmonic at P is about 0.3 V (half of the 3.2 V square fundamental, then the pole at 2.1 MHz),
-so about 4 uA reaches X and the ramp at the crossing is 4 uA / Cint, 1.6 mV/ns for 2.5 pF. Y then swings about 120 mV peak,
+T {Cint sets the ramp at Y. The first harmonic at P is about 0.25 V (half of the 3.2 V square fundamental, then the pole at 2.1 MHz),
+so about 3.5 uA reaches X and the ramp at the crossing is about 1.5 mV/ns for 2.5 pF. Y then swings about 100 mV peak,
 which keeps the op-amp linear and its output far from either rail.} -200 480 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 120 -420 0 0 {name=lb1 lab=VSS}
 C {devices/lab_pin.sym} 2440 -80 0 1 {name=lb2 lab=VSS}

@@ -10,8 +10,8 @@ GISOD model from its first enable after the keeper's precharge, typical and slow
 * The slow card scales the typical one by the architecture's ss_cold spreads: delay 1.35x,
 * resistors 1.14x, capacitors 1.11x and the stability bench's least GBW of 60 MHz
 .model gisod_half_va gisod_half
-.model half_slow gisod_half delay=10.8e-9 rf1=84.0e3 rf2=84.0e3 rin=33.1e3 cpole=12.1e-12
-+ cint=2.72e-12 gbw=60e6 keep_top=45.2e3 keep_bottom=52.6e3
+.model half_slow gisod_half delay=13.8e-9 rf1=84.1e3 rf2=84.1e3 rin=33.4e3 cpole=13.8e-12
++ cint=2.74e-12 gbw=60e6 keep_top=45.2e3 keep_bottom=52.6e3
 
 * CONTROL
 * The bench currents flow from time zero, RST is released at 999.9 us and EN rises at 1 ms
