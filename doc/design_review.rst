@@ -166,9 +166,9 @@ files. These findings and their fixes are in the design.
        the common-mode ring makes the inductor current one-signed, one edge turns hard and half the
        non-overlap joins the loop delay.
      - blocks a row
-     - Typical idle frequency raised to about 2.3 MHz with a shorter non-overlap, so ss_cold idles
-       at 1.72 MHz or more and ff_hot at 2.8 MHz or less on the extracted core. The start-up bench
-       prints cm_ring_v.
+     - A shorter non-overlap, and a keeper that starts every burst from a centred filter, so the
+       common-mode ring stays small. R37 gives the idle window's centre. The start-up bench prints
+       cm_ring_v.
      - startup at every corner and own row startup_shifter_worst; idle_freq on the extracted core
    * - R16
      - A model delay pole fitted to the driver bench's hard-edge delay includes the whole
@@ -193,7 +193,7 @@ files. These findings and their fixes are in the design.
      - The budget is kept in CPU-minutes, now 200, and the README's run-time table gives both wall
        and CPU time from one whole run. The whole-driver benches simulate the drawn cells with
        their parallel fingers merged and solve with KLU, which brought the whole run from 386 to
-       157 CPU-minutes, and every ngspice run takes one thread. The run of 0eeb78a took 224.
+       157 CPU-minutes, and every ngspice run takes one thread. The run of 636ab59 took 226.
      - the README's run-time table; ci_time in signoff/pending while over
    * - R19
      - A model whose switch ignores EN and whose integrator ignores RST oscillates from time zero,
@@ -335,3 +335,9 @@ as such.
      - The offset bench prints the differential carrier (ripple_mv) of every sample, and the
        datasheet states it from CI's offset runs; locking the halves is later work.
      - offset bench ripple_mv; the datasheet
+   * - R37
+     - Fast devices at -40 C with 12 uA idled at 3.095 MHz.
+     - blocks a row
+     - C1 12% larger centres the window between that point and slow devices at 85 C, and Rin 1%
+       longer re-centres the gain.
+     - idle_freq_fast_cold, idle_freq_slow_hot

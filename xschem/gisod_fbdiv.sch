@@ -76,8 +76,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -250 0 0 {name=C1 model=cap_mim_m3_1 W=79
 T {12.8 pF with Rf1 || Rf2
 = 36.9 kohm gives 472 ns, which
 centres the idle window between
-ff at -40 C with 12 uA (2.92 MHz)
-and ss at 85 C with 8 uA (1.56 MHz)} -560 -280 0 0 0.3 0.3 {}
+ff at -40 C with 12 uA and ss
+at 85 C with 8 uA} -560 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 200 3 0 {name=C2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 T {Cint 2.5 pF, see note} 2540 280 0 0 0.3 0.3 {}
 T {Cint sets the ramp at Y. The first harmonic at P is about 0.25 V (half of the 3.2 V square fundamental, then the pole at 2.1 MHz),

@@ -5,7 +5,7 @@ microcontroller. It drives 3 V peak differential (45 mW) into a 100 ohm bridge-t
 peak differential DAC signal at a 0.9 V common mode, with a closed-loop gain of 5. Each side of the
 bridge is a first-order self-oscillating loop: an inverting integrator compares the DAC signal with the
 filtered switched output, a comparator turns the integrator ramp into a pulse train, and a level shifter
-with a non-overlap gate driver steers a 5 V half-bridge. The loop oscillates near 2.2 MHz with no input,
+with a non-overlap gate driver steers a 5 V half-bridge. The loop oscillates near 2.1 MHz with no input,
 and the input moves the duty cycle. The LC filter on the board removes the carrier.
 
 ```
@@ -36,7 +36,7 @@ sleep and after each burst.
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of commit 0eeb78a, in which
+Every figure below comes from one whole run of .ci/run on a clean clone of commit 636ab59, in which
 all three configurations (gisod.toml, core.toml and crossed.toml) end SIGNOFF PASS. In that run the
 comparator, the driver and the bias are simulated from their extracted layouts (capacitance only,
 parallel fingers merged, see Layout), and the op-amp, bridge, XREF divider, filter-divider and keeper
@@ -49,18 +49,18 @@ analysis beside the model and the transistors, and the application notes.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.995 | 3.051 | 2.951 | met |
-| closed-loop gain (V/V) | 4.85 to 5.15 | 4.992 | 5.085 | 4.918 | met |
-| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.7 | -50.8 | -61.8 | met |
-| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.239 to 2.241 | 1.778 | 2.794 | met |
-| efficiency at full power (%) | at least 70 at tt | 85.7 | | | met |
-| idle power (mW) | at most 15 at tt | 3.34 | | | met |
+| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.992 | 3.060 | 2.939 | met |
+| closed-loop gain (V/V) | 4.85 to 5.15 | 4.987 | 5.100 | 4.898 | met |
+| HD3 over five tone periods (dBc) | -45 at tt, -40 | -56.0 | -49.1 | -60.5 | met |
+| idle limit-cycle frequency (MHz), extracted core | 1.5 to 3.0 | 2.115 | 1.677 | 2.640 to 2.642 | met |
+| efficiency at full power (%) | at least 70 at tt | 85.8 | | | met |
+| idle power (mW) | at most 15 at tt | 3.24 | | | met |
 | non-overlap time, both edges (ns), extracted core | 2 to 6 | 3.78 to 3.85 | 4.04 to 4.16 | 3.57 to 3.58 | met |
 | driver skew (ns, stretch), extracted core | under 0.5 | 0.118 | 0.116 | 0.133 | met |
-| integrator phase margin (deg) | at least 45 | 80.9 | 88.9 | 73.5 | met |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -21.5 | -20.4 | -22.7 | met |
+| integrator phase margin (deg) | at least 45 | 79.9 | 88.9 | 72.5 | met |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -21.3 | -20.2 | -22.5 | met |
 | start-up in both orders (flag) | 1 | 1 | 1 | 1 | met |
-| model idle frequency against the transistors (%), model | at most 10 | 0.45 | 1.85 | 0.02 | met |
+| model idle frequency against the transistors (%), model | at most 10 | 0.30 | 2.17 | 0.08 | met |
 
 | row | limit | figure | status |
 |---|---|---|---|
@@ -70,10 +70,10 @@ analysis beside the model and the transistors, and the application notes.
 | routed sequencer, worst hold slack, fast corner (ns) | at least 0 | 0.200 | met |
 | routing and design-rule violations of the flow | 0 | 0 | met |
 
-The offset samples have a sigma of 6.4 to 7.1 mV and a mean of -1.4 to -1.6 mV. The signoff table
+The offset samples have a sigma of 6.3 to 7.0 mV and a mean of -1.4 to -1.6 mV. The signoff table
 marks the whole-driver rows "met on the schematic", because the blocks that stay schematic (above)
-are in every whole-driver run. The model reads 2.231, 1.811 and 2.795 MHz against 2.240, 1.778 and
-2.794 MHz from the model bench's 8 us transistor run. The sequencer waits 512 cycles after EN before
+are in every whole-driver run. The model reads 2.111, 1.714 and 2.642 MHz against 2.118, 1.678 and
+2.640 MHz from the model bench's 8 us transistor run. The sequencer waits 512 cycles after EN before
 READY, and its routed layout has 227 cells on sky130hd (doc/sequencer.md).
 
 The project's own rows, from the same run:
@@ -82,7 +82,7 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 3.02 | ff_hot |
 | filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | ss_cold |
-| op-amp unity loop-gain frequency (MHz) | at least 60 | 95.9 | ff_hot |
+| op-amp unity loop-gain frequency (MHz) | at least 60 | 97.2 | ff_hot |
 | comparator hysteresis (mV) | at most 1 | 0.004 | ff_hot |
 | comparator swing margin at the replica inverters (mV) | at least 100 | 251 | ss_cold |
 | input-stage saturation margin, every corner at VDDH 4.5 and 5.5 V (mV) | at least 50 | 91.7 | ss_cold, 4.5 V |
@@ -90,23 +90,25 @@ The project's own rows, from the same run:
 | GN with VDD absent (V) | at most 0.3 | 4e-5 | ss_cold |
 | inductor current with VDD absent (mA) | at most 1 | 0.0017 | ff_hot |
 | non-overlap at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 4.54 to 4.56 | |
-| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.813 | |
+| idle frequency at that supply pair (MHz) | 1.5 to 3.0 | 1.714 | |
 | start-up at that supply pair (flag) | 1 | 1 | |
 | non-overlap at ff, 5.5 V, -40 C (ns) | 2 to 6 | 3.41 to 3.44 | |
 | non-overlap at ss, 4.5 V, 85 C (ns) | 2 to 6 | 4.21 to 4.26 | |
 | non-overlap with IREF at 8 and 12 uA, ss_cold and ff_hot (ns) | 2 to 6 | 3.17 to 4.90 | ff_hot 12 uA, ss_cold 8 uA |
 | the same at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (ns) | 2 to 6 | 3.97 to 5.39 | 12 uA, 8 uA |
-| idle frequency with IREF at 8 and 12 uA, ss_cold and ff_hot (MHz) | 1.5 to 3.0 | 1.752 to 2.835 | ss_cold 8 uA, ff_hot 12 uA |
-| load common-mode ring after READY, first burst after power-up (V) | at most 0.25 | 0.141 | ss_cold |
-| load excursion beyond a rail from EN, first burst after power-up (V) | at most 0.3 | -2.11 | ss_cold |
-| peak inductor current from EN, first burst after power-up (mA) | at most 45 | 9.25 | ss_cold |
+| idle frequency with IREF at 8 and 12 uA, ss_cold and ff_hot (MHz) | 1.5 to 3.0 | 1.651 to 2.686 | ss_cold 8 uA, ff_hot 12 uA |
+| idle frequency at ff, 5.5 V, -40 C with IREF at 10 and 12 uA (MHz) | 1.5 to 3.0 | 2.871 to 2.939 | 12 uA |
+| idle frequency at ss, 4.5 V, 85 C with IREF at 10 and 8 uA (MHz) | 1.5 to 3.0 | 1.569 to 1.590 | 8 uA |
+| load common-mode ring after READY, first burst after power-up (V) | at most 0.25 | 0.178 | ss_cold |
+| load excursion beyond a rail from EN, first burst after power-up (V) | at most 0.3 | -2.07 | ss_cold |
+| peak inductor current from EN, first burst after power-up (mA) | at most 45 | 10.0 | ss_cold |
 | load level at the end of the precharge count, from VDDH/2 (V) | at most 0.05 | 0.016 | ff_hot |
-| the same three at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (V, V, mA) | 0.25, 0.3, 45 | 0.158, -2.59, 10.8 | |
+| the same three at VDD 1.62 V, VDDH 5.5 V, ss, -40 C (V, V, mA) | 0.25, 0.3, 45 | 0.199, -2.55, 11.7 | |
 | burst running in the last 5 us, each of the four burst cases (flag) | 1 | 1 | every case |
-| load common-mode ring after READY, each burst case (V) | at most 0.25 | 0.145 | ss_cold, 1 ms gap |
-| load excursion beyond a rail from EN, each burst case (V) | at most 0.3 | -2.10 | ss_cold, 1 ms gap |
-| peak inductor current from EN, each burst case (mA) | at most 45 | 9.30 | ss_cold, receive |
-| peak current into a switched node in receive, remote 3 V peak on the line (uA) | at most 150 | 88.3 | ff_hot |
+| load common-mode ring after READY, each burst case (V) | at most 0.25 | 0.182 | ss_cold, receive |
+| load excursion beyond a rail from EN, each burst case (V) | at most 0.3 | -2.07 | ss_cold, 1 ms gap |
+| peak inductor current from EN, each burst case (mA) | at most 45 | 10.1 | ss_cold, receive |
+| peak current into a switched node in receive, remote 3 V peak on the line (uA) | at most 150 | 88.4 | ff_hot |
 | each load's distance from VDDH/2 at the receive operating point (V) | at most 0.05 | 0.015 | ff_hot |
 | load excursion beyond a rail in receive (V) | at most 0.3 | -0.79 | ss_cold |
 | power in sleep, bench currents off (mW) | at most 0.1 | 0.0068 | ff_hot |
@@ -127,15 +129,15 @@ edge):
 | comparator delay on its own bench (ns) | 2.5 to 13.3 | 5.75 to 6.02 | 7.17 to 8.05 | 4.36 to 4.90 |
 | non-overlap of the driver alone into the bridge switches' gates (ns) | 2 to 6 | 3.58 to 3.92 | 3.89 to 4.15 | 3.32 to 3.74 |
 
-DRC, LVS and the extraction pass on all three cells. The comparator's window is the delay that keeps
-the whole loop inside the idle-frequency row at ss_cold and ff_hot with the rest of the loop as
-extracted (signoff/core.toml gives the working).
+DRC, LVS and the extraction pass on all three cells. The comparator's window is worked in
+signoff/core.toml from the whole loop at ss_cold and ff_hot, with the loop figures of the circuit on
+which it was set. The whole loop at the temperature ends is held by the idle rows above.
 
 The offset record (`make offset-record`, doc/offset_record.md, rerun on the circuit of commit
-0eeb78a) runs 200 samples of the op-amp and divider benches at each corner on the schematic and
-predicts a differential 3 sigma of 21.8 to 23.6 mV at the load. The HD3 sweep (`make hd3-sweep`,
-doc/hd3_sweep.md, rerun on the model of commit 0eeb78a) runs the model from 35 to 150 kHz at the
-three corners, and no point exceeds its limit (worst -54.1 dBc at tt and -47.1 dBc at ss_cold, at
+636ab59) runs 200 samples of the op-amp and divider benches at each corner on the schematic and
+predicts a differential 3 sigma of 21.7 to 23.4 mV at the load. The HD3 sweep (`make hd3-sweep`,
+doc/hd3_sweep.md, rerun on the model of commit 636ab59) runs the model from 35 to 150 kHz at the
+three corners, and no point exceeds its limit (worst -54.2 dBc at tt and -45.5 dBc at ss_cold, at
 150 kHz).
 
 The burst bench hands each phase's end state to the next. One continuous run of its case 2 at tt,
@@ -155,13 +157,13 @@ gisod.toml. From the same CI run, where it ends SIGNOFF PASS:
 
 | crossing | process, VDD, VDDH, temperature, passives | phase margin (deg) | GBW (MHz) | non-overlap (ns) | comparator swing margin (mV) | op-amp offset, no mismatch (mV) | input-stage margin (mV) | idle (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_highrc | ff, 1.98 V, 5.5 V, 85 C, resistors and capacitors high | 81.7 | 83.9 | 4.09 to 4.15 | 345 | 0.23 | 94.0 | 2.009 |
-| ff_hot_hl | ff, 1.98 V, 5.5 V, 85 C, resistors high, capacitors low | 72.6 | 95.3 | 3.57 to 3.58 | 345 | 0.23 | 94.0 | 2.366 |
-| ss_cold_lowrc | ss, 1.62 V, 4.5 V, -40 C, resistors and capacitors low | 80.8 | 123.4 | 3.55 to 3.58 | 251 | 0.00 | 91.7 | 2.531 to 2.532 |
-| sf_cold | sf, 1.62 V, 5.5 V, -40 C, typical | 81.3 | 78.6 | 3.97 to 4.20 | 174 | -0.29 | 65.8 | 2.213 to 2.214 |
-| fs_hot | fs, 1.98 V, 4.5 V, 85 C, typical | 78.4 | 92.9 | 3.52 to 3.66 | 350 | 0.28 | 98.1 | 2.218 |
-| fs_cold | fs, 1.62 V, 5.5 V, -40 C, typical | 81.6 | 95.5 | 3.93 to 4.18 | 354 | -0.08 | 89.8 | 2.186 to 2.191 |
-| sf_hot | sf, 1.98 V, 4.5 V, 85 C, typical | 78.5 | 91.3 | 3.49 to 3.74 | 330 | 0.21 | 95.9 | 2.232 to 2.237 |
+| ff_hot_highrc | ff, 1.98 V, 5.5 V, 85 C, resistors and capacitors high | 82.5 | 82.9 | 4.09 to 4.15 | 345 | 0.23 | 94.0 | 1.897 to 1.898 |
+| ff_hot_hl | ff, 1.98 V, 5.5 V, 85 C, resistors high, capacitors low | 73.6 | 94.2 | 3.57 to 3.58 | 345 | 0.23 | 94.0 | 2.238 |
+| ss_cold_lowrc | ss, 1.62 V, 4.5 V, -40 C, resistors and capacitors low | 80.8 | 123.4 | 3.55 to 3.58 | 251 | 0.00 | 91.7 | 2.389 to 2.390 |
+| sf_cold | sf, 1.62 V, 5.5 V, -40 C, typical | 81.2 | 78.7 | 3.97 to 4.20 | 174 | -0.29 | 65.8 | 2.090 to 2.101 |
+| fs_hot | fs, 1.98 V, 4.5 V, 85 C, typical | 77.1 | 94.3 | 3.52 to 3.66 | 350 | 0.28 | 98.1 | 2.109 |
+| fs_cold | fs, 1.62 V, 5.5 V, -40 C, typical | 81.6 | 95.5 | 3.93 to 4.18 | 354 | -0.08 | 89.8 | 2.067 to 2.073 |
+| sf_hot | sf, 1.98 V, 4.5 V, 85 C, typical | 79.4 | 90.1 | 3.49 to 3.74 | 330 | 0.21 | 95.9 | 2.106 |
 | limit | | at least 45 | at least 60 | 2 to 6 | at least 100 | within 4.5 | at least 50 | 1.5 to 3.0 |
 
 The passives move the idle frequency more than the devices do. The filter-divider's time constant
@@ -175,7 +177,7 @@ crossings.
 | fault | configuration | caught by |
 |---|---|---|
 | tests/faults/opamp_narrow_input.patch: op-amp input M2 at 40 um against 48 um for M1 | gisod.toml | opamp_offset (12.0, 10.6 and 13.4 mV) |
-| tests/faults/fbdiv_pole_cap_half.patch: the filter-divider's pole capacitor at half its area | gisod.toml | idle_freq (3.16 MHz at tt, 3.92 MHz at ff_hot) |
+| tests/faults/fbdiv_pole_cap_half.patch: the filter-divider's pole capacitor at half its area | gisod.toml | idle_freq (3.71 MHz at ff_hot, where tt reads 2.99 MHz) |
 | tests/faults/keep_legs_swapped.patch: the keeper's two legs drawn the wrong way round | gisod.toml | rx_rest (0.34, 0.29 and 0.38 V) |
 | tests/faults/seq_ready_with_en.patch: READY raised with EN instead of after the settling count | gisod.toml | logic_bench |
 | tests/faults/comp_cross_load_one_branch.patch: a cross-coupled load of the drawn comparator wired as a second diode | core.toml | LVS |
@@ -189,39 +191,36 @@ circuit's (design notes).
 
 ## Run time
 
-The whole of .ci/run on a clean clone of commit 0eeb78a took 224 CPU-minutes (13277 s user and
-154 s system, /usr/bin/time) and 65 minutes of wall time, run alone on an 8-core machine (Intel Xeon
+The whole of .ci/run on a clean clone of commit 636ab59 took 226 CPU-minutes (13382 s user and
+159 s system, /usr/bin/time) and 65 minutes of wall time, run alone on an 8-core machine (Intel Xeon
 Processor at 2.00 GHz, KVM), against a budget of 200 CPU-minutes. It stays over the budget and is
 listed in signoff/pending as ci_time, after three recorded attempts (design notes, "CI over 200
 CPU-minutes on a 2.0 GHz machine"). The builds (the OpenROAD flow among them), the tests and the four
-planted faults of gisod.toml (383 s of wall time) are included. A second clean-clone run, of
-commit 7f7aedb (the same benches and circuit, with only the plot and record tools tidied), read every
-figure of the three configurations identically and took 226 CPU-minutes (13429 s user and 162 s
-system) and 68 minutes, also run alone. Every ngspice run takes one thread,
+planted faults of gisod.toml (358 s of wall time) are included. Every ngspice run takes one thread,
 and CI runs at most four at once (`signoff run -j`, the core count up to four). Per bench, from each
 run folder's wall time (tools/run_times.py), so with one thread a run the sums estimate the CPU
 time:
 
 | bench | runs | least (s) | most (s) | minutes |
 |---|---|---|---|---|
-| offset | 60 | 37 | 75 | 55.6 |
-| burst | 12 | 146 | 231 | 40.5 |
-| tone | 3 | 554 | 729 | 31.6 |
-| startup | 4 | 368 | 441 | 27.1 |
-| idle | 8 | 72 | 127 | 13.0 |
-| model | 3 | 165 | 177 | 8.5 |
-| idle (crossed.toml) | 7 | 51 | 66 | 6.8 |
-| comparator (crossed.toml) | 7 | 41 | 68 | 5.9 |
-| driver | 12 | 23 | 32 | 5.6 |
-| comparator (core.toml) | 3 | 47 | 79 | 3.3 |
-| driver (crossed.toml) | 7 | 26 | 28 | 3.1 |
-| comparator (gisod.toml) | 3 | 43 | 71 | 2.7 |
-| logic | 1 | 83 | 83 | 1.4 |
-| driver_core (core.toml) | 3 | 18 | 23 | 1.0 |
-| receive | 3 | 15 | 16 | 0.8 |
-| opamp, divider, stability, headroom (gisod.toml and crossed.toml) | 150 | 0 | 5 | 2.4 |
-| sleep | 3 | 4 | 7 | 0.2 |
-| flow (reads the reports of `make flow`) | 1 | 1 | 1 | 0.0 |
+| offset | 60 | 35 | 71 | 54.9 |
+| burst | 12 | 139 | 229 | 38.6 |
+| startup | 4 | 405 | 435 | 28.3 |
+| tone | 3 | 517 | 607 | 28.1 |
+| idle | 12 | 62 | 138 | 18.5 |
+| model | 3 | 170 | 183 | 8.8 |
+| idle (crossed.toml) | 7 | 60 | 81 | 8.3 |
+| comparator (crossed.toml) | 7 | 44 | 69 | 5.9 |
+| driver | 12 | 22 | 33 | 5.8 |
+| driver (crossed.toml) | 7 | 24 | 29 | 3.1 |
+| comparator (core.toml) | 3 | 46 | 71 | 3.0 |
+| comparator (gisod.toml) | 3 | 39 | 70 | 2.5 |
+| logic | 1 | 123 | 123 | 2.1 |
+| driver_core (core.toml) | 3 | 15 | 18 | 0.8 |
+| receive | 3 | 13 | 16 | 0.7 |
+| opamp, divider, stability, headroom (gisod.toml and crossed.toml) | 150 | 0 | 6 | 2.4 |
+| sleep | 3 | 4 | 8 | 0.3 |
+| flow (reads the reports of `make flow`) | 1 | 0 | 0 | 0.0 |
 
 The whole-driver benches (offset, burst, tone, startup, idle and the model bench's transistor run)
 take about four fifths of the time, at about 10 CPU-seconds per simulated microsecond of switching.

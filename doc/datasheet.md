@@ -5,12 +5,12 @@ microcontroller. It takes the on-chip DAC's 0.6 V peak differential signal at a 
 drives 3 V peak differential (45 mW) into a 100 ohm bridge-tied line through an LC filter on the board,
 with a closed-loop gain of 5. Each side of the bridge is a first-order self-oscillating loop: an
 inverting integrator, a comparator, a level shifter with a non-overlap gate driver, a 5 V half-bridge
-and a passive filter-divider that returns the switched node. The loop idles near 2.2 MHz, and the
+and a passive filter-divider that returns the switched node. The loop idles near 2.1 MHz, and the
 input moves its duty cycle. Between bursts a keeper in each half holds its switched node at VDDH/2,
 so every burst starts from a centred filter. The sequencer gisod_seq orders the bench currents, the
 integrator reset, the enable and READY from a transmit request and a sleep request.
 
-Every figure below comes from the clean-clone CI run of commit 0eeb78a (`.ci/run`, `signoff run` on
+Every figure below comes from the clean-clone CI run of commit 636ab59 (`.ci/run`, `signoff run` on
 signoff/gisod.toml, signoff/core.toml and signoff/crossed.toml), unless it names another run. Each
 is marked by its source:
 
@@ -72,9 +72,9 @@ extracted):
 
 | corner | VCM sinks from the XREF divider (uA) | each DAC output sinks (uA) | VCM sinks in all (uA) |
 |---|---|---|---|
-| tt | 13.7 | 8.86 | 31.5 |
-| ss_cold | 10.7 | 6.80 | 24.3 |
-| ff_hot | 17.8 | 11.55 | 40.8 |
+| tt | 13.7 | 8.78 | 31.3 |
+| ss_cold | 10.7 | 6.73 | 24.1 |
+| ff_hot | 17.8 | 11.43 | 40.6 |
 
 Both currents follow XREF - VCM, which is VDDH/12 - VCM/6 and so grows with VDDH. In sleep VCM
 sources about 4 uA into the divider's lower leg instead.
@@ -97,31 +97,31 @@ capacitors high) and ff_hot (1.98 V, 5.5 V, 85 C, resistors and capacitors low).
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.995 | 3.051 | 2.951 | extracted |
-| closed-loop gain (V/V) | 4.85 to 5.15 | 4.992 | 5.085 | 4.918 | extracted |
-| HD3 at the load, 100 kHz, five tone periods (dBc) | -45 at tt, -40 | -56.7 | -50.8 | -61.8 | extracted |
-| idle limit-cycle frequency (MHz) | 1.5 to 3.0 | 2.239 to 2.241 | 1.778 | 2.794 | extracted |
-| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -21.5 | -20.4 | -22.7 | extracted |
-| offset sigma, 20 samples (mV) | | 6.7 | 6.4 | 7.1 | extracted |
-| efficiency at 45 mW (%) | at least 70 at tt | 85.7 | 87.9 | 83.1 | extracted |
-| idle power, both halves (mW) | at most 15 at tt | 3.34 | 2.54 | 4.50 | extracted |
+| load amplitude, 100 kHz tone (V peak differential) | 2.91 to 3.09 | 2.992 | 3.060 | 2.939 | extracted |
+| closed-loop gain (V/V) | 4.85 to 5.15 | 4.987 | 5.100 | 4.898 | extracted |
+| HD3 at the load, 100 kHz, five tone periods (dBc) | -45 at tt, -40 | -56.0 | -49.1 | -60.5 | extracted |
+| idle limit-cycle frequency (MHz) | 1.5 to 3.0 | 2.115 | 1.677 | 2.640 to 2.642 | extracted |
+| differential offset, mean and 3 sigma of 20 samples (mV) | within 50 | -21.3 | -20.2 | -22.5 | extracted |
+| offset sigma, 20 samples (mV) | | 6.6 | 6.3 | 7.0 | extracted |
+| efficiency at 45 mW (%) | at least 70 at tt | 85.8 | 88.0 | 83.0 | extracted |
+| idle power, both halves (mW) | at most 15 at tt | 3.24 | 2.48 | 4.35 | extracted |
 | non-overlap, each edge (ns) | 2 to 6 | 3.78 to 3.85 | 4.04 to 4.16 | 3.57 to 3.58 | extracted |
 | driver skew (ns) | under 0.5 (stretch) | 0.118 | 0.116 | 0.133 | extracted |
-| integrator phase margin (deg) | at least 45 | 80.9 | 88.9 | 73.5 | schematic |
-| integrator unity loop-gain frequency (MHz) | at least 60 | 98.3 | 105.1 | 95.9 | schematic |
+| integrator phase margin (deg) | at least 45 | 79.9 | 88.9 | 72.5 | schematic |
+| integrator unity loop-gain frequency (MHz) | at least 60 | 99.6 | 105.2 | 97.2 | schematic |
 | op-amp offset, mean and 3 sigma of 20 samples (mV) | within 4.5 | 2.75 | 2.52 | 3.02 | schematic |
-| filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.116 | 0.116 | 0.116 | schematic |
+| filter-divider ratio, sigma of 20 samples (%) | at most 0.2 | 0.115 | 0.116 | 0.115 | schematic |
 | comparator delay on its own bench, each edge (ns) | 2.5 to 13.3 | 5.75 to 6.02 | 7.17 to 8.05 | 4.36 to 4.90 | layout |
 | driver non-overlap into the bridge gates alone (ns) | 2 to 6 | 3.58 to 3.92 | 3.89 to 4.15 | 3.32 to 3.74 | layout |
 | start-up, VDDH first and VDD first (flag) | 1 | 1 | 1 | 1 | extracted |
-| model against transistors, idle frequency (%) | at most 10 | 0.45 | 1.85 | 0.02 | model |
+| model against transistors, idle frequency (%) | at most 10 | 0.30 | 2.17 | 0.08 | model |
 
-The offset's mean is -1.5, -1.4 and -1.6 mV, and its sigma 6.4 to 7.1 mV against 8.0 to 9.7 mV in
+The offset's mean is -1.5, -1.4 and -1.6 mV, and its sigma 6.3 to 7.0 mV against 8.0 to 9.7 mV in
 the CI run of 17d2c73. Devices were added to and taken from the netlists since (the op-amp's
 compensation, the comparator's tail), so every sample takes different mismatch draws, and the same
 seeds make the three corners share their draws. The offset record (`make offset-record`, 200 samples
-of the op-amp and the divider at each corner on the circuit of commit 0eeb78a) predicts a
-differential sigma of 7.3 to 7.9 mV, and the sigma of 20 samples scatters by about 16% about the
+of the op-amp and the divider at each corner on the circuit of commit 636ab59) predicts a
+differential sigma of 7.2 to 7.8 mV, and the sigma of 20 samples scatters by about 16% about the
 true one. The idle power at ss_cold and ff_hot and the efficiency there are printed by the benches
 and hold no row of their own.
 
@@ -129,15 +129,17 @@ Away from the three corners the dead time and the idle frequency read:
 
 | condition | non-overlap (ns) | idle frequency (MHz) | source |
 |---|---|---|---|
-| ss, -40 C, VDD 1.62 V, VDDH 5.5 V (the level shifter's worst pair) | 4.54 to 4.56 | 1.813 to 1.817 | extracted |
-| ff, 5.5 V, -40 C | 3.41 to 3.44 | | extracted |
-| ss, 4.5 V, 85 C | 4.21 to 4.26 | | extracted |
-| IREF 8 and 12 uA at ss_cold and ff_hot | 3.17 to 4.90 | 1.752 to 2.835 | extracted |
+| ss, -40 C, VDD 1.62 V, VDDH 5.5 V (the level shifter's worst pair) | 4.54 to 4.56 | 1.714 to 1.715 | extracted |
+| ff, 5.5 V, -40 C | 3.41 to 3.44 | 2.871 to 2.883 | extracted |
+| ss, 4.5 V, 85 C | 4.21 to 4.26 | 1.590 | extracted |
+| IREF 8 and 12 uA at ss_cold and ff_hot | 3.17 to 4.90 | 1.651 to 2.686 | extracted |
+| IREF 12 uA at ff, 5.5 V, -40 C (the fastest loop) | | 2.910 to 2.939 | extracted |
+| IREF 8 uA at ss, 4.5 V, 85 C (the slowest loop) | | 1.569 | extracted |
 | IREF 8 and 12 uA at the level shifter's worst pair | 3.97 to 5.39 | | extracted |
-| seven crossings of process, supplies, temperature and passives (signoff/crossed.toml) | 3.49 to 4.20 | 2.009 to 2.532 | extracted |
+| seven crossings of process, supplies, temperature and passives (signoff/crossed.toml) | 3.49 to 4.20 | 1.897 to 2.390 | extracted |
 
-At the seven crossings the integrator's phase margin reads 72.6 to 81.7 degrees and its unity
-loop-gain frequency 78.6 to 123.4 MHz (schematic), and the README has the table. The op-amp's
+At the seven crossings the integrator's phase margin reads 73.6 to 82.5 degrees and its unity
+loop-gain frequency 78.7 to 123.4 MHz (schematic), and the README has the table. The op-amp's
 nulling resistor is a triode pfet whose gate a replica holds one source-gate voltage below the
 second stage's output, so the zero follows the second stage's transconductance over process, supply
 and temperature, and no poly resistor sets it (design notes, "Compensation that tracks the second
@@ -150,15 +152,15 @@ gate under 0.1 mV, and the inductor current under 2 uA.
 
 | mode | EN | RST | bench currents | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| transmit, idle power, both halves (mW) | high | low | on | 3.34 | 2.54 | 4.50 | extracted |
-| receive, power with a remote 3 V peak on the line (mW) | low | high | on | 2.56 | 1.94 | 3.38 | extracted |
-| receive, peak current into a switched node (uA, limit 150) | low | high | on | 78.8 | 72.3 | 88.3 | extracted |
+| transmit, idle power, both halves (mW) | high | low | on | 3.24 | 2.48 | 4.35 | extracted |
+| receive, power with a remote 3 V peak on the line (mW) | low | high | on | 2.56 | 1.94 | 3.39 | extracted |
+| receive, peak current into a switched node (uA, limit 150) | low | high | on | 79.0 | 72.5 | 88.4 | extracted |
 | receive, each load's distance from VDDH/2 at rest (mV, limit 50) | low | high | on | 3.8 | 6.9 | 14.9 | extracted |
 | receive, largest load excursion beyond a rail (V, limit 0.3) | low | high | on | -1.04 | -0.79 | -1.28 | extracted |
 | sleep, power from all supplies (mW, limit 0.1) | low | high | off | 0.0038 | 0.0035 | 0.0068 | extracted |
 | sleep, VDDH - GP and GN, worst half (V, limit 0.3) | low | high | off | under 1e-8 | under 1e-8 | 3.3e-7 | extracted |
-| burst start, load common-mode ring after READY, worst case (V, limit 0.25) | rising | falling | on | 0.116 | 0.145 | 0.089 | extracted |
-| burst start, peak inductor current from EN, worst case (mA, limit 45) | rising | falling | on | 8.12 | 9.30 | 6.95 | extracted |
+| burst start, load common-mode ring after READY, worst case (V, limit 0.25) | rising | falling | on | 0.146 | 0.182 | 0.121 | extracted |
+| burst start, peak inductor current from EN, worst case (mA, limit 45) | rising | falling | on | 8.68 | 10.06 | 7.53 | extracted |
 
 A negative excursion means the loads stay inside the rails by that much. In receive the keeper holds
 each switched node at VDDH/2 through about 21 kohm, so a remote transmitter of 3 V peak drives under
@@ -184,21 +186,21 @@ few millivolts of the level it holds.
 | start | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | power-up, VDDH first and VDD first: load level at the end of the precharge, from VDDH/2 (mV) | 5.7 | 3.6 | 15.7 |
-| power-up: load common-mode ring after READY (V) | 0.111 | 0.141 | 0.088 |
+| power-up: load common-mode ring after READY (V) | 0.144 | 0.178 | 0.120 |
 | receive state: load common mode at EN, from VDDH/2 (mV) | 3.8 | 6.9 | 14.9 |
-| receive state: ring after READY (V) | 0.111 | 0.144 | 0.088 |
-| sleep, through the precharge: ring after READY (V) | 0.110 | 0.142 | 0.088 |
-| 10 us TX_EN gap, through the holdoff: ring after READY (V) | 0.116 | 0.136 | 0.088 |
-| 1 ms gap: ring after READY (V) | 0.111 | 0.145 | 0.089 |
+| receive state: ring after READY (V) | 0.146 | 0.182 | 0.121 |
+| sleep, through the precharge: ring after READY (V) | 0.143 | 0.179 | 0.120 |
+| 10 us TX_EN gap, through the holdoff: ring after READY (V) | 0.141 | 0.178 | 0.120 |
+| 1 ms gap: ring after READY (V) | 0.146 | 0.182 | 0.121 |
 
 These come from the startup and burst benches (extracted). Both benches run each phase with EN low
 as its own transient and hand its end state to the next. One continuous run of the 10 us gap case at
 tt with a 1 ns step throughout (by hand on the circuit of commit 17d2c73, outside CI) read the same
 ring within 1 mV. At the level shifter's worst pair (ss, -40 C, 1.62 V, VDDH 5.5 V) the ring after
-power-up reads 0.158 V and the inductor current 10.8 mA. In every case the loads stay more than 2 V
-inside the rails and the inductors carry under 11 mA. What remains of the ring is mostly the carrier itself: without mismatch
-both halves switch in step, so their ripple on the loads is common mode, -0.12 to +0.07 V about
-VDDH/2 at tt in the settled idle run made for the plots below (extracted).
+power-up reads 0.199 V and the inductor current 11.7 mA. In every case the loads stay more than 2 V
+inside the rails and the inductors carry under 12 mA. What remains of the ring is mostly the carrier
+itself: without mismatch both halves switch in step, so their ripple on the loads is common mode, -0.15 to +0.08 V about
+VDDH/2 at tt from 2 us on in the settled idle run made for the plots below (extracted).
 
 ![Burst from the receive state at tt](burst_start.png)
 
@@ -216,47 +218,49 @@ each block at the corner and feeds the same parameters to the analysis and to th
 
 | corner | tau_g (ns) | loop delay (ns) | op-amp GBW in the model (MHz) | on-resistance, high / low (ohm) |
 |---|---|---|---|---|
-| tt | 411.1 | 10.14 | 131.0 | 3.06 / 3.21 |
-| ss_cold | 492.6 | 13.26 | 123.4 | 2.80 / 2.81 |
-| ff_hot | 329.5 | 7.80 | 138.3 | 3.20 / 3.54 |
+| tt | 457.3 | 10.22 | 131.0 | 3.06 / 3.21 |
+| ss_cold | 546.4 | 13.42 | 123.4 | 2.80 / 2.81 |
+| ff_hot | 367.5 | 7.84 | 138.3 | 3.20 / 3.54 |
 
 The loop delay is the soft-edge delay of the driver path in idle (7.9, 10.1 and 6.2 ns) plus the lag
-of the filter-divider and op-amp from SW to Y near the carrier (2.3, 3.2 and 1.6 ns). The hard-edge
+of the filter-divider and op-amp from SW to Y near the carrier (2.3, 3.3 and 1.6 ns). The hard-edge
 delay, with current pushed against each edge as after a start, reads 11.4, 13.9 and 9.5 ns.
 
 | corner | idle, DF (MHz) | idle, model (MHz) | idle, transistors (MHz) | HD3 at 100 kHz, DF (dBc) | HD3, model (dBc) | HD3, transistors (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 2.319 | 2.231 | 2.239 to 2.241 | -62.8 | -58.5 | -56.7 |
-| ss_cold | 1.870 | 1.811 | 1.778 | -58.8 | -52.2 | -50.8 |
-| ff_hot | 2.918 | 2.795 | 2.794 | -66.5 | -65.6 | -61.8 |
+| tt | 2.192 | 2.111 | 2.115 | -62.9 | -57.2 | -56.0 |
+| ss_cold | 1.767 | 1.714 | 1.677 | -58.8 | -51.0 | -49.1 |
+| ff_hot | 2.758 | 2.642 | 2.640 to 2.642 | -66.6 | -65.3 | -60.5 |
 
 The transistor idle frequency is the idle bench's (extracted). The model's HD3 comes from the HD3
-sweep record (`make hd3-sweep`, rerun on the model of commit 0eeb78a), and the transistors' from the
-tone bench. The analysis reads 3.5 to 5.2% above the transistors in frequency. It holds the carrier at
-its idle value over the tone, and its HD3 reads 4.7 to 8.0 dB below the transistors'. The model lies between the two at every corner.
+sweep record (`make hd3-sweep`, rerun on the model of commit 636ab59), and the transistors' from the
+tone bench. The analysis reads 3.6 to 5.4% above the transistors in frequency. It holds the carrier
+at its idle value over the tone, and its HD3 reads 6.1 to 9.7 dB below the transistors'. The
+model's HD3 lies between the two at every corner.
 
 ![HD3 against tone frequency, model](hd3_sweep.png)
 
-Across 35 to 150 kHz the model stays under the limits at every corner. The worst points are -54.1 dBc
-at tt and -47.1 dBc at ss_cold, both at 150 kHz (the HD3 sweep record has the table).
+Across 35 to 150 kHz the model stays under the limits at every corner. The worst points are -54.2 dBc
+at tt and -45.5 dBc at ss_cold, both at 150 kHz (the HD3 sweep record has the table).
 
 ## Waveforms and spectrum
 
 ![Idle waveforms at tt](idle_waveforms.png)
 
 The idle plot shows a few carrier periods of both switched nodes and of the load at tt (idle bench,
-extracted, a run made for the plots by `make plots` on the circuit of commit 0eeb78a). Without
-mismatch the two halves switch in step, so the differential ripple at the load stays under 6 mV (see
+extracted, a run made for the plots by `make plots` on the circuit of commit 636ab59). Without
+mismatch the two halves switch in step, so the differential ripple at the load stays under 7 mV peak
+to peak (see
 Differential carrier under mismatch for the samples with mismatch).
 
 ![Load spectrum, 100 kHz tone at tt](tone_spectrum.png)
 
 The spectrum of the differential load voltage for the 100 kHz tone at tt (tone bench, extracted, the
-same plot run) shows the fundamental at 2.995 V peak and HD3 at -56.7 dBc.
+same plot run) shows the fundamental at 2.992 V peak and HD3 at -56.0 dBc.
 
 ![Offset samples at each corner](offset_samples.png)
 
-The offset plot shows the 20 samples of each corner of the CI run of 0eeb78a (extracted).
+The offset plot shows the 20 samples of each corner of the CI run of 636ab59 (extracted).
 
 ## Schematics and drawn core
 
@@ -299,9 +303,9 @@ of the holdoff. A TX_EN that rises during the precharge or the holdoff waits for
 ### READY
 
 Firmware starts the DAC on READY. The count covers the loop's own start-up, which the model puts at
-1.8 us at typical and 2.2 us with the slow corner's spreads (Sequencer note, Counts). In every burst
+2.2 us at typical and 2.5 us with the slow corner's spreads (Sequencer note, Counts). In every burst
 case on the transistors the loop runs in the last 5 us after READY, and the load common mode lies
-within 0.16 V of VDDH/2 after READY (Burst start).
+within 0.20 V of VDDH/2 after READY (Burst start).
 
 ### Common-mode ring
 

@@ -877,3 +877,70 @@ voltage sources at their operating point the same 41 points took 1015 iterations
 bias's schematic in place of its extraction 451, with no gmin stepping. Raising itl2 to 1000 did not
 help, so Newton's method does not converge from the last point with the extracted bias in the
 circuit. The cause inside the extracted bias is not found yet, and the bench is unchanged.
+
+## Idle frequency above 3 MHz with fast devices at -40 C
+The locked corners pair fast devices with 85 C and slow ones with -40 C, and no row ran the idle
+bench with fast devices cold. There (ff, 1.98 V, VDDH 5.5 V, -40 C, resistors and capacitors low)
+the idle bench read 3.047 to 3.054 MHz at 10 uA and 3.079 to 3.095 MHz at 12 uA against the
+3.0 MHz limit (7 us runs, `signoff sim signoff/gisod.toml idle --corner ff_hot --at temp=-40 --at
+iref=10e-6,12e-6 --at t_idle=7e-6`, build/signoff/i24_fc0). From 85 C to -40 C the fast corner's
+comparator and driver get faster and each res_high_po unit of the filter-divider loses about 6% of
+its body resistance (the kit's tc1 of 0.514e-3 per degree), so the loop delay and tau_g shrink
+together. The slow end, ss at 85 C with VDDH 4.5 V and high
+passives, read 1.677 MHz at 10 uA and 1.656 MHz at 8 uA (build/signoff/i24_sh0). The rows
+idle_freq_fast_cold and idle_freq_slow_hot now hold both ends.
+
+The two ends lie 1.87 times apart against the window's 2.0, so the window can hold them with about
+3% to spare at each end once it is centred. Runs by hand on copies of those run folders, with one
+capacitor of the filter-divider changed in the netlist, gave the slopes:
+
+| change | ff, -40 C, 12 uA (MHz) | ss, 85 C, 8 uA (MHz) |
+|---|---|---|
+| none | 3.079 to 3.095 | 1.656 |
+| C1 15% larger | 2.872 to 2.879 | 1.551 |
+| Cint 40% larger | 3.054 to 3.058 | 1.621 |
+
+The frequency follows about tau_g to the power -0.5. A larger Cint slows the ramp at Y and so the
+comparator, but it costs the slow end more than the fast one and was dropped.
+
+A longer tau_g also raises the closed-loop gain, which the pole lifts by |1 + j w tau_g| at
+100 kHz (4.7% at ss_cold with 493 ns), so the gain at ss_cold, 5.085 before, moves towards its
+5.15 limit. With C1 12% larger and the Rin units 18.52 um long (Rf / (Rin + 1 kohm) 4.87) the tone
+bench read a gain of 4.997, 5.110 and 4.907 at tt, ss_cold and ff_hot. The Rin units are now
+18.56 um long (4.86), which puts ss_cold and ff_hot the same distance inside the gain window.
+
+C1 is now 79.9 by 79.9 um (12.8 pF, tau_g 457 ns at tt from the model bench against 411 ns), and
+the Rin units are 18.56 um long. The clean-clone CI run of 636ab59 reads (schematic with the
+extracted core):
+
+| point | idle (MHz) | gain | HD3 (dBc) |
+|---|---|---|---|
+| ff, -40 C, 10 and 12 uA | 2.871 to 2.883, 2.910 to 2.939 | | |
+| ss, 85 C, 10 and 8 uA | 1.590, 1.569 | | |
+| tt | 2.115 | 4.987 | -56.0 |
+| ss_cold | 1.677 | 5.100 | -49.1 |
+| ff_hot | 2.640 to 2.642 | 4.898 | -60.5 |
+
+The two halves of the 12 uA point at -40 C read 2.910 and 2.939 MHz in 7 us, and 2.916 and
+2.934 MHz over 12 us. The same 12 us run reads 2.870 MHz in both halves with a 0.5 ns step and
+2.878 MHz with a 0.25 ns step, and the 10 uA point 2.832 MHz at 0.5 ns against 2.871 MHz at 1 ns,
+so at this point the CI's 1 ns step reads about 2% high (copies of the CI run folders, run by
+hand).
+
+ss_cold now idles below the 1.72 MHz that the design review set against a hard-edged start. The
+start-up bench at ss_cold reads no carrier period under 1.670 MHz from EN on, in either supply
+order, and the burst bench there 1.673 to 1.679 MHz over the last 5 us of each case (runs by hand
+before the CI run, with the Rin units already at 18.56 um). The burst ring after READY at ss_cold
+reads 0.178 to 0.182 V against 0.136 to 0.145 V in the CI run of 0eeb78a, and 0.199 V at the level
+shifter's worst supply pair against 0.158 V. The lower carrier leaves more ripple on the loads, and
+the loop's own level sits about 11 mV further below VDDH/2 (Rf, Rin and XREF by hand); the two
+were not separated by a run. The half-area pole-capacitor fault reads 2.99 MHz at tt, now inside
+the window, and 3.71 MHz at ff_hot, where idle_freq catches it.
+
+The model's typical defaults are now the model bench's card at tt on this circuit, and the settling
+deck's slow card scales them by the architecture's ss_cold spreads. The model's start-up after EN
+grew from 1.82 to 2.23 us (typical) and from 2.15 to 2.46 us (slow) (`make logic-settling`), so the
+512-cycle settling count is 4.2 times the slow card's start-up at 50 MHz.
+
+The two new rows add four 7 us idle runs. The clean-clone CI run of 636ab59 took 226 CPU-minutes
+against 224 for 0eeb78a (ci_time stays open).

@@ -8,9 +8,9 @@ Each half's DC at the switched node moves by the op-amp's input offset times the
 
 | corner | op-amp mean (mV) | op-amp sigma (mV) | op-amp range (mV) | Rf/Rin from typical (%) | Rf/Rin sigma (%) | largest Rf/Rin departure (%) | XREF (V) | Rf/(Rin+1k) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.091 | 0.876 | -2.19 to 2.53 | +0.020 | 0.126 | 0.420 | 1.1662 | 4.911 |
-| ss_cold | -0.090 | 0.856 | -2.29 to 2.29 | -0.338 | 0.126 | 0.420 | 1.1246 | 4.908 |
-| ff_hot | 0.284 | 0.904 | -2.11 to 2.82 | +0.401 | 0.126 | 0.421 | 1.2077 | 4.908 |
+| tt | 0.091 | 0.876 | -2.19 to 2.53 | +0.007 | 0.125 | 0.417 | 1.1662 | 4.863 |
+| ss_cold | -0.090 | 0.856 | -2.29 to 2.29 | -0.350 | 0.125 | 0.418 | 1.1246 | 4.860 |
+| ff_hot | 0.284 | 0.904 | -2.11 to 2.82 | +0.388 | 0.125 | 0.418 | 1.2077 | 4.860 |
 
 Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%. The mean of Rf/Rin moves with the resistor corner, because Rf and Rin are units of different widths. That shift moves the gain and both halves alike, and the departure column is taken from each corner's mean.
 
@@ -18,21 +18,21 @@ Budget: op-amp sigma at most 1.2 mV at its input, Rf/Rin sigma at most 0.2%. The
 
 | corner | op-amp share per half, sigma (mV) | ratio share per half, sigma (mV) | per half sigma (mV) | per half 3 sigma (mV) | differential 3 sigma (mV) |
 |---|---|---|---|---|---|
-| tt | 5.10 | 1.56 | 5.33 | 16.0 | 22.6 |
-| ss_cold | 4.98 | 1.32 | 5.15 | 15.4 | 21.8 |
-| ff_hot | 5.25 | 1.80 | 5.56 | 16.7 | 23.6 |
+| tt | 5.05 | 1.54 | 5.28 | 15.9 | 22.4 |
+| ss_cold | 4.94 | 1.31 | 5.11 | 15.3 | 21.7 |
+| ff_hot | 5.21 | 1.78 | 5.51 | 16.5 | 23.4 |
 
 Budget: a true differential 3 sigma of 35 mV or less against the row's 50 mV. The comparator's offset and the driver's timing, divided by the integrator's DC gain, add under 0.5 mV and are left out.
 
 ## Whole driver, 20 samples
 
-From the sign-off report of the clean-clone CI run of 0eeb78a, the offset row:
+From the sign-off report of the clean-clone CI run of 636ab59, the offset row:
 
 ```
 {
   "name": "offset",
   "status": "pass",
-  "text": "-22.73261 mV (at least -50, at most 50) at ff_hot, 3sigma of 20 samples; 6 values from -22.733 to 19.612"
+  "text": "-22.46088 mV (at least -50, at most 50) at ff_hot, 3sigma of 20 samples; 6 values from -22.461 to 19.345"
 }
 ```
 

@@ -44,16 +44,16 @@ Every output is a register. EN and READY are cleared asynchronously by the reset
 
 ## Counts
 
-The keeper's transistor runs at tt, ss_cold and ff_hot (the keeper cell's own runs, not repeated here) bring the load from 0 V within 25 mV of its final level after 650 to 700 us, and take the 0.1 V left by a burst under 25 mV in about 330 us. The precharge count of 1.0 ms covers the first with margin. The holdoff of 16384 cycles, 328 us, ends close to the second, which leaves the load within 50 mV, the limit that the bench holds at every EN rise. With the keeper's tt legs the model gets within 25 mV of VDDH/2 from 0 V after 666 us, and takes a 92 mV excursion after a burst under 25 mV in 199 us (the 50 MHz bench run below). A slower clock only lengthens the counts.
+The keeper's transistor runs at tt, ss_cold and ff_hot (the keeper cell's own runs, not repeated here) bring the load from 0 V within 25 mV of its final level after 650 to 700 us, and take the 0.1 V left by a burst under 25 mV in about 330 us. The precharge count of 1.0 ms covers the first with margin. The holdoff of 16384 cycles, 328 us, ends close to the second, which leaves the load within 50 mV, the limit that the bench holds at every EN rise. With the keeper's tt legs the model gets within 25 mV of VDDH/2 from 0 V after 666 us, and takes a 116 mV excursion after a burst under 25 mV in 216 us (the 50 MHz bench run below). A slower clock only lengthens the counts.
 
 The settling count covers the loop's own start-up, from EN to a steady carrier. `make logic-settling` runs the model of both halves with the bench line (benches/logic/settling.sp, in build/logic/settling). Every filter starts at 0 V, the keepers hold it for 1 ms, and EN rises. It runs once with the model's typical parameters and once with a slow card scaled by the ss_cold spreads of GISOD architecture (Loop). That card has 1.35 times the loop delay, resistors 1.14 times (the keeper's legs too) and capacitors 1.11 times their typical values (τg 1.26 times), and a GBW of 60 MHz. SW edges fall on time steps of at most 2 ns, so the periods are compared within 2%, five times that share of a period.
 
 | model card | first SW edge after EN | periods within 2% after EN | idle period | load common mode at EN | at the end | largest ring about the end level |
 |---|---|---|---|---|---|---|
-| typical | 0.00 us | 1.82 us | 467.3 ns | −5.6 mV | −23.9 mV | −18.0 mV |
-| slow | 0.00 us | 2.15 us | 542.3 ns | −8.0 mV | −19.7 mV | −17.3 mV |
+| typical | 0.00 us | 2.23 us | 475.0 ns | −5.6 mV | −36.6 mV | −26.5 mV |
+| slow | 0.00 us | 2.46 us | 636.6 ns | −7.8 mV | −30.0 mV | −16.6 mV |
 
-The common mode is averaged over four carrier periods, which takes out the ripple that both halves put on the loads in phase. The first edge comes at once, because the op-amp leaves RST 25 mV above X and so above XREF. The loop itself sets the load common mode a little below VDDH/2, because the model's Rf over Rin plus the DAC's 1 kohm is 4.91 rather than 5 (the typical card), so the step at EN is the difference between the keeper's level and the loop's. 512 cycles at 50 MHz give 10.24 us, 4.8 times the slow card's start-up, and also span the differential settling of the 300 kHz output filter. These figures come from the model, not from transistors.
+The common mode is averaged over four carrier periods, which takes out the ripple that both halves put on the loads in phase. The first edge comes at once, because the op-amp leaves RST 25 mV above X and so above XREF. The loop itself sets the load common mode a little below VDDH/2, because the model's Rf over Rin plus the DAC's 1 kohm is 4.86 rather than 5 (the typical card), so the step at EN is the difference between the keeper's level and the loop's. 512 cycles at 50 MHz give 10.24 us, 4.2 times the slow card's start-up, and also span the differential settling of the 300 kHz output filter. These figures come from the model, not from transistors.
 
 ## Bench
 
@@ -99,33 +99,33 @@ Each figure below was made on this machine by the command named beside it.
 
 | figure | value | source | run |
 |---|---|---|---|
-| logic.failures | 0 | model | `signoff sim signoff/gisod.toml logic --corner tt` |
+| logic.failures | 0 | model | the logic bench in the clean-clone CI run of 636ab59 (`signoff run signoff/gisod.toml`) |
 | logic.reset_unknowns | 0 (1144829 cycles over 30 releases, 4 resets in a burst and 2 in sleep) | RTL | same run |
-| load nodes from VDDH/2 when EN rises | −3.4 to −12.1 mV at 50 MHz (worst after the 10 us gap), −3.7 mV at 10 MHz | model | same run |
-| largest load common-mode excursion in the 20 us after EN falls | 102 mV | model | same run |
+| load nodes from VDDH/2 when EN rises | −3.7 to −14.2 mV at 50 MHz (worst at the second burst, which starts at the end of a holdoff), −3.7 mV at 10 MHz | model | same run |
+| largest load common-mode excursion in the 20 us after EN falls | 140 mV | model | same run |
 | EN rise after BIAS_EN, after its own fall (least) | 50004 and 16388 cycles | model | same run |
 | flow.setup_slack_ns | 9.82 (slow corner) | routed layout | `make flow`, then `signoff sim signoff/gisod.toml flow --corner tt` |
 | flow.hold_slack_ns | 0.200 (fast corner) | routed layout | same run |
 | flow.violations | 0 (router DRC, antenna, slew, capacitance, fanout, KLayout DRC) | routed layout | same run |
 | cells | 227 standard cells (46 of them taps), 32 flip-flops, 1982 um² | routed layout | `make flow` |
 
-With the planted fault tests/faults/seq_ready_with_en.patch (READY raised with EN) applied to a copy, the logic bench (tools/logic_bench.py in the copy) reads 30 failed checks, so logic_bench fails.
+With the planted fault tests/faults/seq_ready_with_en.patch (READY raised with EN) applied to a copy, the logic bench (tools/logic_bench.py in the copy) reads 21 failed checks in the clean-clone CI run of 636ab59, so logic_bench fails.
 
 The bench's step and latency were checked once by hand, on a copy of tools/logic_bench.py with a longest step of 10 ns and a latency of 15 ns. It read no failed check, the same cycle counts at every EN rise, and the load nodes within 0.3 mV of the run above when EN rose. It took 166 s and wrote 260 MB of raw files.
 
-The model bench (`signoff sim signoff/gisod.toml model --corner C`) characterises the keeper from a DC run of gisod_keep with EN low and the bench current on, SW held at a quarter and at three quarters of VDDH. The model card takes both legs, and the model's idle frequency stays within 1% of the transistors'.
+The model bench (`signoff sim signoff/gisod.toml model --corner C`) characterises the keeper from a DC run of gisod_keep with EN low and the bench current on, SW held at a quarter and at three quarters of VDDH. The model card takes both legs, and the model's idle frequency stays within 2.2% of the transistors' (the clean-clone CI run of 636ab59).
 
 | corner | keeper top leg | bottom leg | keeper alone holds SW at | IREF at 10 uA | model idle frequency | transistors | error |
 |---|---|---|---|---|---|---|---|
-| tt | 39.69 kohm | 46.17 kohm | 2.689 V | 0.666 V | 2.141 MHz | 2.158 MHz | 0.79% |
-| ss_cold | 43.46 kohm | 50.57 kohm | 2.420 V | 0.718 V | 1.750 MHz | 1.734 MHz | 0.93% |
-| ff_hot | 35.33 kohm | 41.08 kohm | 2.957 V | 0.623 V | 2.660 MHz | 2.666 MHz | 0.22% |
+| tt | 39.69 kohm | 46.17 kohm | 2.689 V | 0.666 V | 2.111 MHz | 2.118 MHz | 0.30% |
+| ss_cold | 43.46 kohm | 50.57 kohm | 2.420 V | 0.718 V | 1.714 MHz | 1.678 MHz | 2.17% |
+| ff_hot | 35.33 kohm | 41.08 kohm | 2.957 V | 0.623 V | 2.642 MHz | 2.640 MHz | 0.08% |
 
 The keeper alone sits above VDDH/2, and Rf's pull towards XREF brings SW to VDDH/2 (2.497 V at tt, worked by hand from these legs, Rf and XREF). The transistor figures come from the schematic with the extracted core.
 
 ![Sequencer around the model at 50 MHz](sequencer_burst.png)
 
-The plot is the whole 50 MHz bench run on the model (`python3 tools/plot_logic.py build/signoff/gisod.sim.logic/spec/logic/tt/logic_50mhz.raw doc/sequencer_burst.png 0 10130`). LOADP rises through the first precharge and sags in each sleep. SW is clipped, because it swings a body diode beyond the rails when EN falls.
+The plot is the whole 50 MHz bench run on the model, from the clean-clone CI run of 636ab59 (`python3 tools/plot_logic.py build/signoff/gisod/spec/logic/tt/logic_50mhz.raw doc/sequencer_burst.png 0 10130`). LOADP rises through the first precharge and sags in each sleep. SW is clipped, because it swings a body diode beyond the rails when EN falls.
 
 ## Run time
 
