@@ -341,3 +341,9 @@ as such.
      - C1 12% larger centres the window between that point and slow devices at 85 C, and Rin 1%
        longer re-centres the gain.
      - idle_freq_fast_cold, idle_freq_slow_hot
+   * - R38
+     - Sleep straight from power-up leaves the level shifters' latches and dead-time ramps
+       floating, over the 0.1 mW sleep row.
+     - blocks a row
+     - None. The documents limit the sleep figures to sleep after receive or a burst.
+     - sleep_after_powerup in signoff/pending

@@ -23,9 +23,11 @@ Half A inverts INN onto OUTP and half B inverts INP onto OUTN, so V(LOADP) - V(L
 The driver works in bursts. Between bursts EN is low, both switches are off, and a keeper in each
 half holds its switched node at VDDH/2, so the next burst starts from a centred filter without a
 common-mode ring. With the bench currents off (sleep) the keepers, the comparators and the XREF
-divider are off and the driver draws microwatts. The sequencer gisod_seq (SystemVerilog) orders the
-bench currents, the integrator reset, EN and READY, and waits for the keeper after power-up, after
-sleep and after each burst.
+divider are off, and in sleep entered from receive or after a burst the driver draws microwatts.
+Sleep entered straight from power-up fails the 0.1 mW sleep row, because the level shifters' latches
+and the dead-time ramp nodes float until the bench currents first flow. The sequencer gisod_seq
+(SystemVerilog) orders the bench currents, the integrator reset, EN and READY, and waits for the
+keeper after power-up, after sleep and after each burst.
 
 | mode | EN | RST | bench currents | state |
 |---|---|---|---|---|
@@ -111,8 +113,8 @@ The project's own rows, from the same run:
 | peak current into a switched node in receive, remote 3 V peak on the line (uA) | at most 150 | 88.4 | ff_hot |
 | each load's distance from VDDH/2 at the receive operating point (V) | at most 0.05 | 0.015 | ff_hot |
 | load excursion beyond a rail in receive (V) | at most 0.3 | -0.79 | ss_cold |
-| power in sleep, bench currents off (mW) | at most 0.1 | 0.0068 | ff_hot |
-| GP below VDDH and GN in sleep (V) | at most 0.3 | 3e-7, 4e-8 | ff_hot |
+| power in sleep after receive, bench currents off (mW) | at most 0.1 | 0.0068 | ff_hot |
+| GP below VDDH and GN in sleep after receive (V) | at most 0.3 | 3e-7, 4e-8 | ff_hot |
 
 The op-amp's tail sink M6 has the least saturation margin of the input stages. A negative excursion
 means the loads stayed inside the rails by that much. The burst cases start from the receive

@@ -157,8 +157,8 @@ gate under 0.1 mV, and the inductor current under 2 uA.
 | receive, peak current into a switched node (uA, limit 150) | low | high | on | 79.0 | 72.5 | 88.4 | extracted |
 | receive, each load's distance from VDDH/2 at rest (mV, limit 50) | low | high | on | 3.8 | 6.9 | 14.9 | extracted |
 | receive, largest load excursion beyond a rail (V, limit 0.3) | low | high | on | -1.04 | -0.79 | -1.28 | extracted |
-| sleep, power from all supplies (mW, limit 0.1) | low | high | off | 0.0038 | 0.0035 | 0.0068 | extracted |
-| sleep, VDDH - GP and GN, worst half (V, limit 0.3) | low | high | off | under 1e-8 | under 1e-8 | 3.3e-7 | extracted |
+| sleep after receive, power from all supplies (mW, limit 0.1) | low | high | off | 0.0038 | 0.0035 | 0.0068 | extracted |
+| sleep after receive, VDDH - GP and GN, worst half (V, limit 0.3) | low | high | off | under 1e-8 | under 1e-8 | 3.3e-7 | extracted |
 | burst start, load common-mode ring after READY, worst case (V, limit 0.25) | rising | falling | on | 0.146 | 0.182 | 0.121 | extracted |
 | burst start, peak inductor current from EN, worst case (mA, limit 45) | rising | falling | on | 8.68 | 10.06 | 7.53 | extracted |
 
@@ -321,10 +321,13 @@ directly without the counts: a burst that starts from a discharged filter rings 
 
 The driver is only a transmitter, so the modem's receive slot is either mode with EN low. In receive
 (bench currents on) the next burst can start at once, with READY 10.24 us after EN, and the driver
-draws 2.6 mW at tt. In sleep (SLEEP high, BIAS_EN low) it draws under 7 uW at every corner, and the
-next burst waits for the 1.0 ms precharge. The keeper loads the line with about 21 kohm a side in
-receive, and not at all in sleep, where each switched node sees only the filter-divider's 148 kohm
-towards the DAC through the input resistor.
+draws 2.6 mW at tt. In sleep (SLEEP high, BIAS_EN low) entered from receive or after a burst it
+draws under 7 uW at every corner, and the next burst waits for the 1.0 ms precharge. Sleep entered
+straight from power-up, with a reset released while SLEEP is high, fails the 0.1 mW sleep row,
+because each level shifter's latch and the dead-time ramp nodes float until the bench currents first
+flow. The keeper loads the line with about 21 kohm a side in receive, and not at all in sleep, where
+each switched node sees only the filter-divider's 148 kohm towards the DAC through the input
+resistor.
 
 ### Differential carrier under mismatch
 
@@ -353,3 +356,5 @@ Locking the halves in phase would leave the carrier as common mode, and is not b
 - The bench current's tolerance (8 and 12 uA) is run on the driver and idle benches at ss_cold and
   ff_hot, and not on the comparator, stability, tone or offset benches.
 - The halves are not locked in phase (Differential carrier under mismatch).
+- Sleep entered straight from power-up (a reset released with SLEEP high) fails the 0.1 mW sleep
+  row, and no bench runs that case.

@@ -19,7 +19,7 @@ Each half holds its switched node at VDDH/2 through its keeper while EN is low a
 
 When the synchronised TX_EN rises and neither count is running, RST falls, EN rises 4 cycles later, and READY rises 512 cycles after EN. A TX_EN that rises during either count waits for it, and the start follows its end. When TX_EN falls, READY and EN fall on the same edge and RST rises 4 cycles later. TX_EN never waits on READY, so a request dropped during the settling count stops the driver at once and READY stays low. A stop always runs on to IDLE, so RST is asserted and the holdoff counted before any new start.
 
-SLEEP with TX_EN low takes the sequencer from IDLE to OFF, where BIAS_EN is low, and the half draws microwatts. EN is always low in IDLE, so BIAS_EN never falls while EN is high. TX_EN rising or SLEEP falling leaves OFF, raises BIAS_EN and runs the precharge count again before any burst. The reset state is OFF. The SLEEP synchroniser resets to asserted, so that BIAS_EN does not pulse when a reset is released in sleep. Otherwise BIAS_EN rises on the fifth clock edge after RST_N is released.
+SLEEP with TX_EN low takes the sequencer from IDLE to OFF, where BIAS_EN is low, and the half draws microwatts, because its level shifters' latches keep the state that IDLE left. The reset state with SLEEP high, straight from power-up, fails the driver's 0.1 mW sleep row, because no bench current has yet set those latches and the dead-time ramp nodes. EN is always low in IDLE, so BIAS_EN never falls while EN is high. TX_EN rising or SLEEP falling leaves OFF, raises BIAS_EN and runs the precharge count again before any burst. The reset state is OFF. The SLEEP synchroniser resets to asserted, so that BIAS_EN does not pulse when a reset is released in sleep. Otherwise BIAS_EN rises on the fifth clock edge after RST_N is released.
 
 | state | BIAS_EN | RST | EN | READY | leaves for |
 |---|---|---|---|---|---|
