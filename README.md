@@ -198,7 +198,10 @@ The whole of .ci/run on a clean clone of commit 636ab59 took 226 CPU-minutes (13
 Processor at 2.00 GHz, KVM), against a budget of 200 CPU-minutes. It stays over the budget and is
 listed in signoff/pending as ci_time, after three recorded attempts (design notes, "CI over 200
 CPU-minutes on a 2.0 GHz machine"). The builds (the OpenROAD flow among them), the tests and the four
-planted faults of gisod.toml (358 s of wall time) are included. Every ngspice run takes one thread,
+planted faults of gisod.toml (358 s of wall time) are included. A second clean-clone run, of
+commit 9950fbe (the same circuit and benches, with only documents changed), read every figure of
+the three configurations identically and took 204 CPU-minutes (12096 s user and 145 s system) and
+59 minutes, also run alone. Every ngspice run takes one thread,
 and CI runs at most four at once (`signoff run -j`, the core count up to four). Per bench, from each
 run folder's wall time (tools/run_times.py), so with one thread a run the sums estimate the CPU
 time:
