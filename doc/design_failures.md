@@ -881,14 +881,14 @@ circuit. The cause inside the extracted bias is not found yet, and the bench is 
 ## Idle frequency above 3 MHz with fast devices at -40 C
 The locked corners pair fast devices with 85 C and slow ones with -40 C, and no row ran the idle
 bench with fast devices cold. There (ff, 1.98 V, VDDH 5.5 V, -40 C, resistors and capacitors low)
-the idle bench read 3.047 to 3.054 MHz at 10 uA and 3.079 to 3.095 MHz at 12 uA against the
-3.0 MHz limit (7 us runs, `signoff sim signoff/gisod.toml idle --corner ff_hot --at temp=-40 --at
+the idle bench read 3.047 to 3.054 MHz at 10 uA and 3.079 to 3.095 MHz at 12 uA against the 3.0 MHz
+limit (7 us runs, `signoff sim signoff/gisod.toml idle --corner ff_hot --at temp=-40 --at
 iref=10e-6,12e-6 --at t_idle=7e-6`, build/signoff/i24_fc0). From 85 C to -40 C the fast corner's
 comparator and driver get faster and each res_high_po unit of the filter-divider loses about 6% of
 its body resistance (the kit's tc1 of 0.514e-3 per degree), so the loop delay and tau_g shrink
-together. The slow end, ss at 85 C with VDDH 4.5 V and high
-passives, read 1.677 MHz at 10 uA and 1.656 MHz at 8 uA (build/signoff/i24_sh0). The rows
-idle_freq_fast_cold and idle_freq_slow_hot now hold both ends.
+together. The slow end, ss at 85 C with VDDH 4.5 V and high passives, read 1.677 MHz at 10 uA and
+1.656 MHz at 8 uA (build/signoff/i24_sh0). The rows idle_freq_fast_cold and idle_freq_slow_hot now
+hold both ends.
 
 The two ends lie 1.87 times apart against the window's 2.0, so the window can hold them with about
 3% to spare at each end once it is centred. Runs by hand on copies of those run folders, with one
@@ -944,3 +944,12 @@ grew from 1.82 to 2.23 us (typical) and from 2.15 to 2.46 us (slow) (`make logic
 
 The two new rows add four 7 us idle runs. The clean-clone CI run of 636ab59 took 226 CPU-minutes
 against 224 for 0eeb78a (ci_time stays open).
+
+## Sleep drawing current straight after power-up
+The sleep bench starts with each level shifter's latch set by .nodeset to the state that receive
+leaves. Sleep entered straight from power-up (a reset released with SLEEP high, so the sequencer
+stays in OFF) never has a bench current flow, so neither pull-down of a shifter conducts, its latch
+node and the dead-time ramp nodes float where power-up left them, and the inverters they drive
+conduct from VDDH. That case fails the 0.1 mW sleep row. No requirement of the specification sets
+sleep power, so the circuit is unchanged: the documents state the sleep figures for sleep entered
+from receive or after a burst, and signoff/pending lists the case. No bench runs it.
